@@ -46,7 +46,9 @@ vnine nine_src 0 {nine_v}
 rnine nine_src nine_reads 100
 vcoarse coarse_src 0 0
 rcoarse coarse_src coarse 100
+vsettle settle_src 0 0
+rsettle settle_src settle 100
 
 * channel and co-simulated sequencer
-xch in agnd vth iref coarse cal trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
 .include sequencer_cosim.inc

@@ -27,6 +27,8 @@ vcoarse coarse_src 0 {vddd*coarse_on}
 rcoarse coarse_src coarse 100
 vcal cal_src 0 0
 rcal cal_src cal 100
+vsettle settle_src 0 0
+rsettle settle_src settle 100
 vtrim4 trim4_src 0 {vddd}
 rtrim4 trim4_src trim4 100
 vtrim3 trim3_src 0 0
@@ -52,7 +54,7 @@ vcm cm_a 0 pwl(0 0 0.2u 0 1.2u 1)
 xcm cm_a cm_b sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 vcms cm_b 0 0
 
-xch in agnd vth iref coarse cal trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
 
 .save v(xch.shp_out) i(vcms)
 

@@ -45,8 +45,10 @@ vnine nine_src 0 dc {vddd} pwl(0 0 {t_supply} {vddd})
 rnine nine_src nine_reads 100
 vcoarse coarse_src 0 0
 rcoarse coarse_src coarse 100
+vsettle settle_src 0 0
+rsettle settle_src settle 100
 
-xch in agnd vth iref coarse cal trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
 
 * product sequencer, with its long wait after reset
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n

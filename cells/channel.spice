@@ -1,4 +1,4 @@
-.subckt channel in agnd vth iref coarse cal trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd vss
+.subckt channel in agnd vth iref coarse cal settle trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd vss
 
 xbias iref ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half vdd vss bias
 xcsa in in csa_out agnd coarse nbias pbias ncasc pcasc ikrum ikrum_half vdd vddd vss csa

@@ -1,0 +1,8 @@
+* injection capacitor of every bench, about 10 fF at tt, driven from inj_src through 50 Ohm
+rinj inj_src inj_c 50
+xcinj inj_c in sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+
+* identical copy, measured as the charge of a 1 V ramp from 0.2 to 1.2 us
+vcm cm_a 0 pwl(0 0 0.2u 0 1.2u 1)
+xcm cm_a cm_b sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+vcms cm_b 0 0
