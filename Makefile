@@ -3,13 +3,14 @@ IVERILOG ?= iverilog
 BUILD := build
 COSIM := $(BUILD)/cosim
 SEQUENCER_RTL := rtl/subpix_seq.sv rtl/subpix_seq_cosim.sv
-BENCH_LONG_WAIT := 80
+BENCH_LONG_WAIT := 16
+BENCH_SETTLE_WAIT := 0
 
-.PHONY: all build gmid cosim test signoff channel startup clean FORCE
+.PHONY: all build gmid cosim layout layout-png test signoff channel startup startup-0na startup-1na crossings clean FORCE
 
 all: build
 
-build: cosim
+build: cosim layout
 
 gmid:
 	$(PYTHON) scripts/gmid.py
@@ -20,10 +21,12 @@ $(COSIM)/subpix_seq.vvp: $(SEQUENCER_RTL)
 	mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -Wall -o $@ -s subpix_seq_cosim $(SEQUENCER_RTL)
 
-# benches start from the operating point, where the analog is already settled
+# benches start from the operating point, where the analog is already settled, so their
+# build has no settle phase and a long count of 8 us
 $(COSIM)/subpix_seq_bench.vvp: $(SEQUENCER_RTL)
 	mkdir -p $(COSIM)
-	$(IVERILOG) -g2012 -Wall -o $@ -s subpix_seq_cosim -Psubpix_seq_cosim.LONG_WAIT=$(BENCH_LONG_WAIT) $(SEQUENCER_RTL)
+	$(IVERILOG) -g2012 -Wall -o $@ -s subpix_seq_cosim -Psubpix_seq_cosim.SETTLE_WAIT=$(BENCH_SETTLE_WAIT) \
+	  -Psubpix_seq_cosim.LONG_WAIT=$(BENCH_LONG_WAIT) $(SEQUENCER_RTL)
 
 # ngspice takes the vvp path from the working directory and lowers its case, so the
 # model gets the absolute path, which sign-off also replaces with a link in its run folder.
@@ -32,6 +35,16 @@ $(COSIM)/subpix_seq_model.inc: $(COSIM)/subpix_seq.vvp $(COSIM)/subpix_seq_bench
 	printf '%s\n' \
 	  '.model seq_cosim d_cosim simulation="ivlng" sim_args=["$(abspath $(COSIM)/subpix_seq_bench.vvp)"]' \
 	  '.model seq_cosim_product d_cosim simulation="ivlng" sim_args=["$(abspath $(COSIM)/subpix_seq.vvp)"]' > $@
+
+# gds of the discriminator and the trim DAC in build/, never committed; layout-png redraws
+# the committed pictures doc/layout_disc.png and doc/layout_trim_dac.png from it
+layout: $(BUILD)/layout/disc.gds $(BUILD)/layout/trim_dac.gds
+
+$(BUILD)/layout/disc.gds $(BUILD)/layout/trim_dac.gds &: layout/draw.py cells/disc.spice cells/trim_dac.spice
+	$(PYTHON) layout/draw.py
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/png.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -43,13 +56,37 @@ channel: build
 signoff: build
 	signoff run signoff/subpix.toml
 
-# supply ramp with the product sequencer; prints when the shaper baseline settles
+# start-up bench of signoff/subpix.toml at CORNER (tt by default); startup-0na and startup-1na
+# run it at those leakages in place of the 100 pA of the row
+STARTUP := $(BUILD)/startup
+CORNER ?= tt
+
 startup: build
-	mkdir -p $(BUILD)/startup
-	printf '%s\n' 'include = "signoff/subpix.limits.toml"' '[library]' \
-	  'cells = ["bias", "csa", "shaper", "disc", "trim_dac"]' 'schematic = "cells/{cell}.spice"' \
-	  '[[bench]]' 'name = "startup"' 'deck = "benches/startup.sp"' 'minutes = 60' > $(BUILD)/startup/startup.toml
-	signoff sim $(BUILD)/startup/startup.toml startup --corner $(or $(CORNER),tt)
+	signoff sim signoff/subpix.toml startup --corner $(CORNER) --out $(STARTUP)/run-100pa
+
+startup-0na startup-1na: startup-%: build
+	signoff sim signoff/subpix.toml startup --corner $(CORNER) --out $(STARTUP)/run-$* -D startup_leakage=$(subst na,n,$*)
+
+# pulse, loop and start-up benches at the six crossings of supply, temperature and passives;
+# signoff/crossings.toml brings the first two corners and the peaking rows
+CROSSING_BENCHES ?= pulse loop startup
+crossings: build $(BUILD)/crossings/crossings.toml
+	signoff sim $(BUILD)/crossings/crossings.toml $(CROSSING_BENCHES) --out $(BUILD)/crossings/run $(if $(JOBS),-j $(JOBS))
+
+$(BUILD)/crossings/crossings.toml: signoff/crossings.toml FORCE
+	mkdir -p $(BUILD)/crossings
+	printf '%s\n' 'include = "signoff/crossings.toml"' \
+	  '[[corner]]' 'name = "ff_hot_low_supply"' 'process = "ff"' 'vdd = 1.62' 'temp = 85' 'res = "low"' 'cap = "low"' 'params = {vddd = 1.62}' \
+	  '[[corner]]' 'name = "slow_cold"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "high"' 'cap = "high"' 'params = {vddd = 1.62}' \
+	  '[[corner]]' 'name = "tt_hot_low_supply"' 'process = "tt"' 'vdd = 1.62' 'temp = 85' 'params = {vddd = 1.62}' \
+	  '[[corner]]' 'name = "tt_cold_high_supply"' 'process = "tt"' 'vdd = 1.98' 'temp = -40' 'params = {vddd = 1.98}' \
+	  '[[bench]]' 'name = "loop"' 'deck = "benches/loop.sp"' \
+	  '[[bench]]' 'name = "startup"' 'command = "python3 -m subpix.startup_bench --leakage 100p"' \
+	  'cell = ["bias", "csa", "shaper", "disc", "trim_dac"]' 'minutes = 60' \
+	  '[[spec]]' 'name = "pm_csa_fine"' 'figure = "loop.pm_fine_deg"' 'min = 55' \
+	  '[[spec]]' 'name = "pm_csa_coarse"' 'figure = "loop.pm_coarse_deg"' 'min = 55' \
+	  '[[spec]]' 'name = "pm_shaper"' 'figure = "loop.pm_shaper_deg"' 'min = 55' \
+	  '[[spec]]' 'name = "startup"' 'figure = "startup.settle_margin_us"' 'min = 0' > $@
 
 clean:
 	rm -rf $(BUILD)/gmid $(COSIM)

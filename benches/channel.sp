@@ -25,7 +25,7 @@ Subpix channel: nine-read calibration, gain, idle power and count
 .include channel_fixture.inc
 
 .option method=gear reltol=1e-4
-.save v(xch.shp_out) v(disc_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(xch.shp_out) v(disc_out) v(done) v(settle) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vvdd) i(vvddd) i(vcms) v(vdd) v(vddd)
 
 .control
@@ -71,8 +71,21 @@ if done_at gt 77u
   echo "error: calibration not done before the idle window"
   quit 1
 end
-let last = length(v(trim4)) - 1
 let half = 0.5 * v_vddd
+let first_decision = -1
+meas tran first_decision when v(trim3)=$&half rise=1
+if first_decision lt 0
+  echo "error: no first trim decision"
+  quit 1
+end
+meas tran settle_first find v(settle) at=$&first_decision
+echo "settle_at_first_decision_v = $&settle_first"
+if settle_first gt half
+  echo "error: settle is high at the first trim decision"
+  quit 1
+end
+
+let last = length(v(trim4)) - 1
 let code = 16 * (v(trim4)[last] gt half) + 8 * (v(trim3)[last] gt half) + 4 * (v(trim2)[last] gt half)
 let code = code + 2 * (v(trim1)[last] gt half) + (v(trim0)[last] gt half)
 echo "trim_code = $&code"

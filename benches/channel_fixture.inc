@@ -26,17 +26,11 @@ vstair stair 0 pwl(0 0
 + {t_first+7*t_gap} {-1-5*big-2*small} {t_first+7*t_gap+20n} {-1-5*big-3*small}
 + {t_first+8*t_gap} {-1-5*big-3*small} {t_first+8*t_gap+20n} {-1-5*big-4*small}
 + {t_first+9*t_gap} {-1-5*big-4*small} {t_first+9*t_gap+20n} {-1-5*big-5*small})
-einj inj_b 0 stair 0 {dv_unit}
-rinj inj_b inj_c 50
-xcinj inj_c in sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* injection capacitor measured on an identical copy by a 1 V/us ramp
-vcm cm_a 0 pwl(0 0 0.2u 0 1.2u 1)
-xcm cm_a cm_b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-vcms cm_b 0 0
+einj inj_src 0 stair 0 {dv_unit}
+.include injection.inc
 
 * clock, reset and static pins through their drivers
-vclk clk_src 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
+vclk clk_src 0 pulse(0 {vddd} 50n 2n 2n 248n 500n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+5n} {vddd})
 rrst rst_src rst_n 100
@@ -46,9 +40,7 @@ vnine nine_src 0 {nine_v}
 rnine nine_src nine_reads 100
 vcoarse coarse_src 0 0
 rcoarse coarse_src coarse 100
-vsettle settle_src 0 0
-rsettle settle_src settle 100
 
 * channel and co-simulated sequencer
-xch in agnd vth iref coarse cal settle trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle 0 0 trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
 .include sequencer_cosim.inc

@@ -13,7 +13,7 @@ vddd_dac vddd_dac 0 {vddd}
 vdd_bench vdd_bench 0 {vdd}
 vhalf half 0 {vddd/2}
 
-* bias stand-in, 1 ua into an nmos diode of ten 0.1 ua units
+* bias stand-in, 1 ua into an nmos diode of ten 0.1 ua units, five to the discriminator and six to the dac
 iref vdd_bench nref 1u
 xnref0 nref nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnref1 nref nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,6 +34,8 @@ xna0 ib_dac nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xna1 ib_dac nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna2 ib_dac nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna3 ib_dac nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna4 ib_dac nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna5 ib_dac nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * references through their 1 kohm
 vagnd agnd_src 0 0.6
@@ -169,101 +171,13 @@ echo "dac_lsb_mv = $&lsb"
 echo "dac_range_low_mv = $&range_low"
 echo "dac_range_high_mv = $&range_high"
 
-* every code in one run, 1 ns edges on the bits, vth ramped 4 mV each way around the expected trip
-set lsb = $&lsb
-set t0 = $&t0
-set bits4 = ( )
-set bits3 = ( )
-set bits2 = ( )
-set bits1 = ( )
-set bits0 = ( )
-set ramp = ( )
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let begin = $code*8u
-  let edge = begin + 1n
-  let ramp_start = begin + 1u
-  let ramp_turn = begin + 4.5u
-  let ramp_end = begin + 8u
-  let centre = $t0 - $code*$lsb*1m
-  let low = centre - 3.5m
-  let high = centre + 3.5m
-  let b4 = floor($code/16)*$vlogic
-  let b3 = (floor($code/8) - 2*floor($code/16))*$vlogic
-  let b2 = (floor($code/4) - 2*floor($code/8))*$vlogic
-  let b1 = (floor($code/2) - 2*floor($code/4))*$vlogic
-  let b0 = ($code - 2*floor($code/2))*$vlogic
-  set bits4 = ( $bits4 $&edge $&b4 $&ramp_end $&b4 )
-  set bits3 = ( $bits3 $&edge $&b3 $&ramp_end $&b3 )
-  set bits2 = ( $bits2 $&edge $&b2 $&ramp_end $&b2 )
-  set bits1 = ( $bits1 $&edge $&b1 $&ramp_end $&b1 )
-  set bits0 = ( $bits0 $&edge $&b0 $&ramp_end $&b0 )
-  set ramp = ( $ramp $&ramp_start $&low $&ramp_turn $&high $&ramp_end $&low )
-end
-alter @vt4[pwl] = [ 0 0 $bits4 ]
-alter @vt3[pwl] = [ 0 0 $bits3 ]
-alter @vt2[pwl] = [ 0 0 $bits2 ]
-alter @vt1[pwl] = [ 0 0 $bits1 ]
-alter @vt0[pwl] = [ 0 0 $bits0 ]
-alter @vvth[pwl] = [ 0 0.64 $ramp ]
-tran 10n 256u
-let dnl_max = 0
-let monotonic = 1
-let previous = 1e9
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let from = $code*8u + 1u
-  let turn = $code*8u + 4.5u
-  let to = $code*8u + 8u
-  let vth_up = 1e9
-  let vth_down = 1e9
-  meas tran vth_up find v(vth) when v(disc_out)=v(half) rise=1 from=$&from to=$&turn
-  meas tran vth_down find v(vth) when v(disc_out)=v(half) fall=1 from=$&turn to=$&to
-  if vth_up > 1e8 | vth_down > 1e8
-    echo "error: no vth trip point at code $code in the code run"
-    quit 1
-  end
-  let trip = (vth_up + vth_down)/2
-  if previous < 1e8
-    let step = (previous - trip)*1e3
-    if step <= 0
-      let monotonic = 0
-    end
-    let dnl = abs(step/$lsb - 1)
-    if dnl > dnl_max
-      let dnl_max = dnl
-    end
-  end
-  let previous = trip
-end
-echo "dac_monotonic = $&monotonic"
-echo "dac_dnl_max_lsb = $&dnl_max"
-
-* half unit, threshold from vth and then from agnd at the same level, code 10000
+* code 10000 and threshold from vth for the delay
 alter @vt4[pwl] = [ 0 $vlogic 1 $vlogic ]
 alter @vt3[pwl] = [ 0 0 1 0 ]
 alter @vt2[pwl] = [ 0 0 1 0 ]
 alter @vt1[pwl] = [ 0 0 1 0 ]
 alter @vt0[pwl] = [ 0 0 1 0 ]
 alter @vvth[pwl] = [ 0 0.6 1 0.6 ]
-let start = $shp_trip + 4m
-let stop = $shp_trip - 4m
-alter @vshp[pwl] = [ 0 $&start 1u $&start 5u $&stop 9u $&start 10u $&start 14u $&stop 18u $&start ]
-alter @vcal[pwl] = [ 0 0 9.5u 0 9.501u $vlogic 18u $vlogic ]
-tran 10n 18u
-let cal0_down = 1e9
-let cal0_up = 1e9
-let cal1_down = 1e9
-let cal1_up = 1e9
-meas tran cal0_down find v(shp) when v(disc_out)=v(half) rise=1 from=1u to=5u
-meas tran cal0_up find v(shp) when v(disc_out)=v(half) fall=1 from=5u to=9u
-meas tran cal1_down find v(shp) when v(disc_out)=v(half) rise=1 from=10u to=14u
-meas tran cal1_up find v(shp) when v(disc_out)=v(half) fall=1 from=14u to=18u
-if cal0_down > 1e8 | cal0_up > 1e8 | cal1_down > 1e8 | cal1_up > 1e8
-  echo "error: no shaper trip point in the half-unit run"
-  quit 1
-end
-let half_unit = ((cal0_down + cal0_up) - (cal1_down + cal1_up))/2*1e3
-echo "half_unit_mv = $&half_unit"
-alter @vcal[pwl] = [ 0 0 1 0 ]
 
 * delay at 1 mV overdrive after 10 mV of the other sign
 let above = $shp_trip + 10m

@@ -34,17 +34,20 @@ vtrim1 trim1_src 0 0
 rtrim1 trim1_src trim1 100
 vtrim0 trim0_src 0 0
 rtrim0 trim0_src trim0 100
+vsettle settle_src 0 0
+rsettle settle_src settle 100
+.include peaking_test.inc
 
-* detector and injection capacitor
+* detector and injection capacitor, its source at rest
 cdet in 0 100f
 ileak in 0 100p
-rinj inj 0 50
-xcinj inj in sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+vinj inj_src 0 0
+.include injection.inc
 
 * channel wired as in the channel cell, with both loops broken
-xbias iref ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half vdd 0 bias
-xcsa in fb csa_out agnd coarse nbias pbias ncasc pcasc ikrum ikrum_half vdd vddd 0 csa
-xshaper csa_out shp_out shp_fb agnd ib_shp vdd 0 shaper
+xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 bias
+xcsa in fb csa_out agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 csa
+xshaper csa_out shp_out shp_fb agnd ib_shp peak_long peak_short vdd vddd 0 shaper
 xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd 0 disc
 xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd 0 trim_dac
 cw_in in 0 30f
@@ -91,6 +94,7 @@ foreach range 0 1
       echo "pm_fine_deg = $&pm"
     else
       echo "error: fine-range loop gain has no crossover"
+      quit 1
     end
   else
     meas ac fc when gain_db=0 cross=last
@@ -101,37 +105,54 @@ foreach range 0 1
       echo "pm_coarse_deg = $&pm"
     else
       echo "error: coarse-range loop gain has no crossover"
+      quit 1
     end
   end
   wrdata loop_csa_{$range}.dat gain_db phase
 end
 
-* shaper, csa in the fine range
+* shaper, csa in the fine range, at every peaking select; the worst margin is printed
 alterparam coarse_on = 0
-reset
-alter vbreak_shp acmag=1
-ac dec 20 1k 1g
-let tv = -v(shp_out) / v(shp_fb)
-set voltage_plot = $curplot
-alter vbreak_shp acmag=0
-alter ibreak_shp acmag=1
-ac dec 20 1k 1g
-let ti = i(vbreak_shp) / (1 - i(vbreak_shp))
-let tv = {$voltage_plot}.tv
-let t = (tv * ti - 1) / (tv + ti + 2)
-let gain_db = db(t)
-let phase = 180 / pi * cph(t)
-let fc = -1
-meas ac fc when gain_db=0 cross=last
-meas ac ph find phase when gain_db=0 cross=last
-let pm = ph + 180
-let pm = pm - 360 * floor((pm + 180) / 360)
-if fc > 0
-  echo "pm_shaper_deg = $&pm"
-else
-  echo "error: shaper loop gain has no crossover"
+set pm_worst = 360
+foreach select 0 1 -1
+  alterparam long_on = 0
+  alterparam short_on = 0
+  if $select = 1
+    alterparam long_on = 1
+  end
+  if $select = -1
+    alterparam short_on = 1
+  end
+  reset
+  alter vbreak_shp acmag=1
+  ac dec 20 1k 1g
+  let tv = -v(shp_out) / v(shp_fb)
+  set voltage_plot = $curplot
+  alter vbreak_shp acmag=0
+  alter ibreak_shp acmag=1
+  ac dec 20 1k 1g
+  alter ibreak_shp acmag=0
+  let ti = i(vbreak_shp) / (1 - i(vbreak_shp))
+  let tv = {$voltage_plot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let gain_db = db(t)
+  let phase = 180 / pi * cph(t)
+  let fc = -1
+  meas ac fc when gain_db=0 cross=last
+  meas ac ph find phase when gain_db=0 cross=last
+  if fc < 0
+    echo "error: shaper loop gain has no crossover at select $select"
+    quit 1
+  end
+  let pm = ph + 180
+  let pm = pm - 360 * floor((pm + 180) / 360)
+  echo "shaper margin at select $select: $&pm deg"
+  if pm < $pm_worst
+    set pm_worst = "$&pm"
+  end
+  wrdata loop_shaper_{$select}.dat gain_db phase
 end
-wrdata loop_shaper.dat gain_db phase
+echo "pm_shaper_deg = $pm_worst"
 quit 0
 .endc
 .end

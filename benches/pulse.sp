@@ -40,30 +40,25 @@ vtrim1 trim1_src 0 0
 rtrim1 trim1_src trim1 100
 vtrim0 trim0_src 0 0
 rtrim0 trim0_src trim0 100
+.include peaking_test.inc
 
 * detector: 100 fF, leakage drawn out of the input as the electron current
 cdet in 0 100f
 ileak in 0 100p
 
 * injection, a falling step puts electrons into the input
-vinj inj_a 0 pwl(0 0 {t_inj} 0 {t_inj+20n} {-dv_inj})
-rinj inj_a inj_b 50
-xcinj inj_b in sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+vinj inj_src 0 pwl(0 0 {t_inj} 0 {t_inj+20n} {-dv_inj})
+.include injection.inc
 
-* injection capacitor measured on an identical copy as the charge of a 1 V ramp
-vcm cm_a 0 pwl(0 0 0.2u 0 1.2u 1)
-xcm cm_a cm_b sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-vcms cm_b 0 0
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
 
-xch in agnd vth iref coarse cal settle trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
-
-* follower output resistance: a csa copy with the same detector, powered only for the .ac
+* follower output resistance: a csa copy with the same detector, powered only for the .ac, logic included
 vvdd_copy vdd_copy 0 {vdd*copy_on}
 iiref_copy vdd_copy iref_copy {1u*copy_on}
 cdet_copy in_copy 0 130f
 ileak_copy in_copy 0 {100p*copy_on}
-xbias_copy iref_copy shp_copy disc_copy dac_copy nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy vdd_copy 0 bias
-xcsa_copy in_copy in_copy csa_out_copy agnd coarse nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy vdd_copy vddd 0 csa
+xbias_copy iref_copy 0 shp_copy disc_copy dac_copy nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy ikrum_fast_copy vdd_copy vdd_copy 0 bias
+xcsa_copy in_copy in_copy csa_out_copy agnd coarse 0 nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy ikrum_fast_copy vdd_copy vdd_copy 0 csa
 xshp_copy shp_copy shp_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdisc_copy disc_copy disc_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_copy dac_copy dac_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
@@ -76,12 +71,13 @@ xr1a r1_a r1_m 0 sky130_fd_pr__res_high_po w=0.35 l=120
 xr1b r1_m r1_b 0 sky130_fd_pr__res_high_po w=0.35 l=120
 vr1s r1_b 0 0
 
-.save v(xch.shp_out) i(vcms) v(csa_out_copy) i(vr1s)
+.save v(xch.shp_out) i(vcms) v(csa_out_copy) i(vr1s) v(vdd) v(vddd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 let q_e = 1.602177e-19
+let t0 = 2u + 10n
 echo "" > pulse.txt
 
 * follower output resistance at 50 kHz, the real part drops the krummenacher return
@@ -103,6 +99,55 @@ else
 end
 alterparam copy_on = 0
 
+* tail sink of the shaper pair at the operating point
+reset
+op
+let vdd_run = v(vdd)
+let vddd_run = v(vddd)
+set vdd_run = "$&vdd_run"
+set vddd_run = "$&vddd_run"
+let tail_vds = 0
+let tail_vdsat = 0
+let tail_vds = @m.xch.xshaper.xnt.msky130_fd_pr__nfet_01v8[vds]
+let tail_vdsat = @m.xch.xshaper.xnt.msky130_fd_pr__nfet_01v8[vdsat]
+if tail_vdsat <= 0
+  echo "error: shaper tail sink not found at the operating point"
+  quit 1
+end
+let tail_margin = 1000 * (tail_vds - tail_vdsat)
+echo "tail_margin_mv = $&tail_margin"
+
+* peaking select from the production test
+alterparam vdd = $&test_vdd
+alterparam vddd = $&test_vdd
+reset
+option temp = $&test_temp
+tran 5n 7u
+let t_low = -1
+meas tran t_low min_at v(xch.shp_out) from=$&t0 to=7u
+if t_low < t0
+  echo "error: no test pulse peak"
+  quit 1
+end
+let tpeak_test = t_low - t0
+let select = 0
+if tpeak_test < long_below
+  let select = 1
+  alterparam long_on = 1
+end
+if tpeak_test > short_above
+  let select = -1
+  alterparam short_on = 1
+end
+echo "test_t0 = $&t0" >> pulse.txt
+echo "test_tpeak_s = $&tpeak_test" >> pulse.txt
+echo "select = $&select" >> pulse.txt
+let shp = v(xch.shp_out)
+wrdata pulse_test.dat shp
+destroy all
+alterparam vdd = $vdd_run
+alterparam vddd = $vddd_run
+
 * each range from its own operating point
 reset
 tran 5n 7u
@@ -113,7 +158,6 @@ if cinj < 1f
   quit 1
 end
 let q = cinj * 16m / q_e
-let t0 = 2u + 10n
 echo "fine_t0 = $&t0" >> pulse.txt
 echo "fine_q_e = $&q" >> pulse.txt
 let shp = v(xch.shp_out)
@@ -131,7 +175,6 @@ if cinj < 1f
   quit 1
 end
 let q = cinj * 160m / q_e
-let t0 = 2u + 10n
 echo "coarse_t0 = $&t0" >> pulse.txt
 echo "coarse_q_e = $&q" >> pulse.txt
 let shp = v(xch.shp_out)

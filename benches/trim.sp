@@ -15,7 +15,7 @@ Subpix channel: threshold offset before and after a one-read calibration
 .param ileak_a = 100p
 .param nine_v = 0
 .param t_release = 42u
-.param dv_unit = 8m
+.param dv_unit = 16m
 .param t_gain = 102u
 .param t_first = 1
 .param t_gap = 5u
@@ -25,7 +25,7 @@ Subpix channel: threshold offset before and after a one-read calibration
 .include channel_fixture.inc
 
 .option method=gear reltol=1e-4
-.save v(xch.shp_out) v(disc_out) v(done) v(vth) v(agnd) v(vddd) i(vcms)
+.save v(xch.shp_out) v(disc_out) v(done) v(settle) v(vth) v(agnd) v(vddd) i(vcms)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
@@ -40,7 +40,7 @@ tran 5n 108u
 
 meas tran i_cm avg i(vcms) from=0.4u to=1.1u
 let cinj = abs(i_cm) / 1e6
-let q_gain = cinj * 8m / q_e
+let q_gain = cinj * 16m / q_e
 meas tran shp_base avg v(xch.shp_out) from=101u to=101.95u
 meas tran shp_min min v(xch.shp_out) from=102u to=107u
 let gain_uv = (shp_base - shp_min) / q_gain * 1e6
@@ -53,8 +53,20 @@ if done_at gt 59u
   echo "error: calibration not done before the second ramps"
   quit 1
 end
-let last = length(v(trim4)) - 1
 let half = 0.5 * vddd_level
+let first_decision = -1
+meas tran first_decision when v(trim3)=$&half rise=1
+if first_decision lt 0
+  echo "error: no first trim decision"
+  quit 1
+end
+meas tran settle_first find v(settle) at=$&first_decision
+if settle_first gt half
+  echo "error: settle is high at the first trim decision"
+  quit 1
+end
+
+let last = length(v(trim4)) - 1
 let code = 16 * (v(trim4)[last] gt half) + 8 * (v(trim3)[last] gt half) + 4 * (v(trim2)[last] gt half)
 let code = code + 2 * (v(trim1)[last] gt half) + (v(trim0)[last] gt half)
 echo "trim_code = $&code"

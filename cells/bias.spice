@@ -1,4 +1,4 @@
-.subckt bias iref ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half vdd vss
+.subckt bias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss
 
 * reference diode
 xnref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, long l for matching
@@ -7,7 +7,7 @@ xnref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * block sinks
 xnshp ib_shp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit
 xndisc ib_disc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit
-xndac ib_dac iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 0.4 uA, unit width scaled
+xndac ib_dac iref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ 0.6 uA, unit width scaled
 
 * nmos gate line of the csa, kept off the iref pin
 xpnb nbias_raw pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ 0.5 uA, narrower than the unit for its larger vsd
@@ -115,5 +115,35 @@ xpnfr7 nfilt kdiv1 knf_7 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xnfr nfilt nfilt nbias_raw vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica diode, source on the raw line
 xnf nbias nfilt nbias_raw vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ filter device, matched to the replica
 xcnf nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vss with the csa sink gates
+
+* settle drivers on vddd
+xsd1n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xsd1p settle_b settle vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+xsd2n settle_on settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xsd2p settle_on settle_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+
+* Filter bypass while settle is high. Both switches see no drain-source voltage once
+* the lines have settled, so they leak nothing into the filtered lines when open.
+xspf pbias settle_on pbias_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, 0.1 mV of charge on 1.9 pF
+xsnf nbias settle_on nbias_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+
+* Hold of kdiv3 while settle is high. A copy of the kdiv2 diode sinks about 64 Ikrum, always on,
+* through three short diode units whose level matches kdiv3 within 20 mV over the corners (w=1
+* like the kdiv3 units, because wide pmos sit 70 mV off). The pass switch joins them.
+xkh0 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a kdiv2 diode unit, 56 pA
+xkh1 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
+xkh2 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
+xkh3 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
+xkh4 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
+xkh5 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
+xkh6 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
+xkh7 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
+xkhd0 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold diode unit, short so that hold settles in about 0.1 ms
+xkhd1 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold diode unit, short so that hold settles in about 0.1 ms
+xkhd2 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold diode unit, short so that hold settles in about 0.1 ms
+xkhs kdiv3 settle_b hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass switch, kdiv3 sits 0.6 to 0.9 V above vss
+
+* tail of the fast pair, always on
+xkta ikrum_fast iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 120 nA, an eighth of the reference
 
 .ends bias

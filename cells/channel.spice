@@ -1,8 +1,8 @@
-.subckt channel in agnd vth iref coarse cal settle trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd vss
+.subckt channel in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd vss
 
-xbias iref ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half vdd vss bias
-xcsa in in csa_out agnd coarse nbias pbias ncasc pcasc ikrum ikrum_half vdd vddd vss csa
-xshaper csa_out shp_out shp_out agnd ib_shp vdd vss shaper
+xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss bias
+xcsa in in csa_out agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss csa
+xshaper csa_out shp_out shp_out agnd ib_shp peak_long peak_short vdd vddd vss shaper
 xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd vss disc
 xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd vss trim_dac
 
@@ -10,7 +10,5 @@ xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd vss tr
 cw_in in vss 30f
 cw_csa_out csa_out vss 20f
 cw_shp_out shp_out vss 20f
-cw_trim_node trim_node vss 20f
-cw_ped_node ped_node vss 20f
 
 .ends channel

@@ -1,4 +1,4 @@
-.subckt csa in fb csa_out agnd coarse nbias pbias ncasc pcasc ikrum ikrum_half vdd vddd vss
+.subckt csa in fb csa_out agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss
 
 * input device and fold
 xin fold in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.5 uA at gm/id 21, cgs near a third of the detector side
@@ -31,12 +31,38 @@ xi2p range range_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xsf vdd out csa_out csa_out sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 2.5 uA deep in weak inversion, 1/gm below 10% of r1
 xsfs csa_out nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA, five bias units
 
+* The follower well is 8 fingers of 10 um in a p-well of 12.2 by 13 um with its tap ring,
+* over a deep n-well on vdd. The kit's pw2nd_05v5 junction is 1.35 fF/um2 against 0.39 fF/um2
+* for the parasitic p-well to deep n-well diode, so this load on csa_out is on the safe side.
+* Its 6 Ohm series resistance is left out, because its picosecond node stalls the supply ramp.
+xdsf csa_out vdd sky130_fd_pr__diode_pw2nd_05v5 area=159 perim=50.4 rs_int=0
+
 * krummenacher feedback
 xka1 ikrum_half csa_out ka vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pa pair, two in series, narrow and long to keep the tail below fb
 xka2 ka csa_out ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half
 xkb1 fb agnd kb vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns ikrum/2 of discharge into fb
 xkb2 kb agnd ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half
 xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage compensation, 0 to 2 nA in weak inversion
-xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, keeps the compensation current still during a pulse
+xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets how long the start-up takes after settle
+
+* Fast start of the compensation while settle is high. The pair turns csa_out into a sink
+* current into a diode about 600 times the compensation device, and ikrum_half is joined to it,
+* so the compensation current follows csa_out in proportion and the CSA is the only integrator
+* of the loop. An integrating drive here would wind up while csa_out sits on a rail. The pair
+* is balanced at about 100 pA of compensation current, so csa_out comes to rest near agnd and
+* the main pair takes over from there. With settle low only the switch opens. The tail stays on,
+* so that kfo sits near ikrum_half and the switch is off by its whole gate overdrive; a floating
+* kfo rises to vdd and the switch then leaks tens of pA into ikrum_half at fast_hot.
+xkfa kfo csa_out ikrum_fast vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 nA a side in weak inversion, small gate load on csa_out
+xkfb vdd agnd ikrum_fast vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
+xkfd kfo kfo vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 $ w/l 840 times xlc, 290 pA of compensation at most, low impedance puts the ikrum_half pole above the loop crossover
+xkfs ikrum_half settle_b kfo vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pass switch, twice the dummy
+xkfx ikrum_half settle_on ikrum_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, takes back the switch charge at release
+
+* settle drivers on vddd
+xsd1n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xsd1p settle_b settle vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+xsd2n settle_on settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xsd2p settle_on settle_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
 .ends csa

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The channel plan was reviewed before design work, and a second reading of the plan and the
-specification added one more case. Each finding below was fixed in the plan, or in the design where
-the plan was silent. No limit of the specification was eased. The last column names the bench, test
-or run that covers the finding in this project; a cover that is not built yet is listed in
-signoff/pending.
+The channel plan was reviewed before design work (rows 1 to 8), and the first cut was then
+simulated from a supply ramp, at the crossings of the specification's ranges and at single
+corners, which found rows 9 to 19. Row P1 is a case found by a second reading of the plan and
+the specification. Each finding was fixed in the plan, or in the design where the plan was
+silent. No limit of the specification was eased. The last column names the bench, test or run
+that covers the finding in this project; a cover that is not built yet, or a figure still
+missed, is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,17 +24,19 @@ signoff/pending.
        peaking reaches 1.62 us at slow_cold and the tail after the burst lifts the 250 e- pulses
        to the threshold
      - serious
-     - PMOS source follower of about 2 uA between csa_out and R1, its output resistance at most 10%
-       of R1 at every corner and counted in R1
+     - source follower of about 2.5 uA between csa_out and R1, its output resistance at most 10%
+       of R1 at every corner and counted in R1; it is an NMOS in its own p-well, because the kit
+       PMOS leaves no headroom
      - pulse bench (peaking rows at every corner, and the follower's output resistance printed as
        rout_follower_kohm and rout_follower_pct); channel bench (250 e- pulses after the burst)
    * - 2
      - calibration 8 us after power-up while the CSA still restores its DC state through 2 to 5 pA:
        34 to 85 e- of shift are trimmed in
      - serious
-     - power-up reset waits a long count of twice the settle measured by a supply-ramp run; a
-       start pulse recalibrates after 8 us, when the analog is settled
-     - make startup (the bench and target exist; its recorded run at each corner is listed in signoff/pending); both waits in rtl/subpix_seq.sv; the
+     - power-up reset waits a long count that covers the settle measured from a supply ramp at
+       the worst corner (see rows 9 to 12); a start pulse recalibrates after 8 us, when the analog
+       is settled
+     - row startup (command bench startup, every corner); both waits in rtl/subpix_seq.sv; the
        sequencer bench that checks both waits is listed in signoff/pending
    * - 3
      - tau = 1.0 us leaves no room at slow_cold: 1.39 to 1.42 us peaking even with an ideal CSA
@@ -75,6 +79,85 @@ signoff/pending.
      - Ikrum 4 to 10 pA, discharge 2 to 5 pA, in both
      - cells/bias.spice and cells/csa.spice size comments (Ikrum 5.9 pA at tt, 5.7 pA at slow_cold, 7.9 pA at fast_hot in single-corner runs)
    * - 9
+     - the CSA is dead for tens of milliseconds after power-up while the sequencer calibrates at
+       0.41 ms: the pbias filter slews at about 78 V/s, then csa_out swings rail to rail while
+       ikrum_half slews at picoamp rates (within 10 e- only after 56 ms at tt, 76 ms at slow_cold)
+     - serious
+     - a settle output of the sequencer (3,000 cycles, 1.5 ms at 2 MHz) bypasses both gate-line
+       filters, holds kdiv3 and drives ikrum_half from a fast pair; the long count is 9,000 cycles
+       (4.5 ms)
+     - row startup (command bench startup at every corner); make startup-0na and startup-1na;
+       doc/startup.md
+   * - 10
+     - a weak hold of ikrum_half cannot reach its level within the settle phase
+     - serious
+     - ikrum_half is joined to a diode 840 times the compensation device, fed by the fast pair
+       with up to 120 nA
+     - row startup
+   * - 11
+     - the gate of the Ikrum/2 source (kdiv3) starts at vdd and is moved by 7 pA
+     - serious
+     - kdiv3 is joined to a hold node sunk by a copy of the kdiv2 diode while settle is high
+     - row startup
+   * - 12
+     - after release ikrum_half moves only on the main pair's imbalance, and an integrating fast
+       pair winds up while csa_out sits on a rail (seen: a rail-to-rail limit cycle at tt)
+     - serious
+     - the fast pair drives a diode rather than a capacitor, so its drive is proportional and the
+       CSA is the only integrator; it balances near 100 pA, and Cg is 1 pF so that the ikrum_half
+       mode decays in about 0.33 ms after release; the pass switch has a dummy for its charge
+     - row startup; doc/failures/startup-fast-pair-windup.md
+   * - 13
+     - isolated p-wells (follower body at csa_out, shaper pair body at its tail) without a deep
+       n-well in the netlist; the shaper tail sink had 55 mV against a 64 mV saturation voltage
+       at slow_cold
+     - serious
+     - the kit's sky130_fd_pr__diode_pw2nd_05v5 at each body with the well's estimated area and
+       perimeter, cathode on vdd (a heavier junction than the kit's parasitic p-well to deep
+       n-well model); the shaper pair became nfet_01v8_lvt, which leaves the tail sink 76 mV above
+       saturation at slow_cold
+     - every transistor row at every corner; pulse.tail_margin_mv printed at every corner
+   * - 14
+     - benches injected through different capacitors (about 8 fF and 35 fF)
+     - moderate
+     - one 10 fF MIM in benches/injection.inc for every bench, counted at the CSA input; the noise
+       bench includes cells/channel.spice
+     - enc row (noise bench)
+   * - 15
+     - linearity points scaled for a nominal capacitor reached only 80% of full scale at fast_hot
+     - moderate
+     - points from 10 to 100% of full scale, scaled from the capacitor measured in the same run
+     - inl rows (linearity bench)
+   * - 16
+     - peaking time outside 0.8 to 1.4 us at two crossings (1.484 us fine at ff, 1.98 V, 85 C,
+       high R and C; 0.766 us coarse at ss, 1.62 V, -40 C, low R and C)
+     - moderate
+     - a die-level peaking select (peak_long, peak_short) set once at production test from a
+       fine pulse at 27 C and 1.8 V; the pulse, noise and linearity benches repeat the test at
+       every corner
+     - signoff/crossings.toml (peaking rows at both mended crossings, in CI); make crossings;
+       doc/crossings.md
+   * - 17
+     - the start-up bench does not fit in CI at 10 MHz
+     - serious
+     - sequencer clock 2 MHz (reads 3 cycles apart, short wait 16 cycles), long count 9,000
+       cycles, maximum step one clock period except around the gain pulse, the bench listed
+       first
+     - CI time, recorded with the bench's slowest corner in doc/startup.md
+   * - 18
+     - the benches' sequencer build would keep settle high through calibration and counting
+     - serious
+     - the bench build has no settle phase; the channel and trim benches fail when settle is high
+       at the first decision
+     - channel and trim benches (settle_at_first_decision_v); the sequencer bench is listed in
+       signoff/pending
+   * - 19
+     - the start-up figure could pass a dead or railed CSA
+     - moderate
+     - settled levels from a separate operating point of the same circuit with settle low; the
+       bench fails when the 1,000 e- pulse after done gets no answer
+     - row startup; tests/test_startup.py
+   * - P1
      - a start pulse during the power-up wait: if start may cut the long wait short (as the
        benches would like), a host that pulses start 10 us after releasing rst_n calibrates
        while the CSA is still settling, stores a wrong code and asserts done

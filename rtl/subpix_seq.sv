@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 module subpix_seq #(
-    parameter int LONG_WAIT = 4096,
-    parameter int SHORT_WAIT = 80,
-    parameter int READ_GAP = 15
+    parameter int SETTLE_WAIT = 3000,
+    parameter int LONG_WAIT = 9000,
+    parameter int SHORT_WAIT = 16,
+    parameter int READ_GAP = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,15 +13,21 @@ module subpix_seq #(
     input  logic       disc,
     output logic [4:0] trim,
     output logic       cal,
+    output logic       settle,
     output logic       done
 );
 
-    localparam int LONGEST = (LONG_WAIT > SHORT_WAIT)
-        ? ((LONG_WAIT > READ_GAP) ? LONG_WAIT : READ_GAP)
+    // LONG_WAIT counts from reset and includes the settle phase
+    localparam int REST_WAIT = LONG_WAIT - SETTLE_WAIT;
+    localparam int LONGEST_WAIT = (SETTLE_WAIT > REST_WAIT) ? SETTLE_WAIT : REST_WAIT;
+    localparam int LONGEST = (LONGEST_WAIT > SHORT_WAIT)
+        ? ((LONGEST_WAIT > READ_GAP) ? LONGEST_WAIT : READ_GAP)
         : ((SHORT_WAIT > READ_GAP) ? SHORT_WAIT : READ_GAP);
     localparam int COUNT_BITS = (LONGEST > 2) ? $clog2(LONGEST) : 1;
+    localparam logic SETTLES = (SETTLE_WAIT > 0);
 
     typedef enum logic [1:0] {
+        SETTLING,
         WAITING,
         SEARCHING,
         IDLE
@@ -61,11 +68,11 @@ module subpix_seq #(
     assign bit_mask = 5'b00001 << bit_index;
     assign kept = drop ? (trim & ~bit_mask) : trim;
 
-    // only a rising start counts, so a request that overlaps a search is lost with it
+    // only a rising start in idle counts, so a request during the long count or a search is lost
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= WAITING;
-            count <= COUNT_BITS'(LONG_WAIT - 1);
+            state <= SETTLES ? SETTLING : WAITING;
+            count <= SETTLES ? COUNT_BITS'(SETTLE_WAIT - 1) : COUNT_BITS'(LONG_WAIT - 1);
             bit_index <= 3'd4;
             reads <= '0;
             highs <= '0;
@@ -73,6 +80,7 @@ module subpix_seq #(
             start_last <= 1'b0;
             trim <= 5'b10000;
             cal <= 1'b0;
+            settle <= SETTLES;
             done <= 1'b0;
         end else begin
             start_last <= start_sync;
@@ -88,6 +96,17 @@ module subpix_seq #(
                 end
 
                 // cal rises on the first clock after reset, so the untrimmed threshold is vth in reset
+                SETTLING: begin
+                    cal <= 1'b1;
+                    if (count == '0) begin
+                        state <= WAITING;
+                        count <= COUNT_BITS'(REST_WAIT - 1);
+                        settle <= 1'b0;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+
                 WAITING: begin
                     cal <= 1'b1;
                     if (count == '0) begin

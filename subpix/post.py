@@ -12,12 +12,18 @@ from .files import MeasureError, key, read_keys, read_wrdata
 from .linearity import inl_percent
 from .noise import MAJORITY_OF_NINE, enc_electrons
 from .pulse import pulse_peak
+from .startup import MIN_SHAPER_GAIN, first_rise, settle_margin, step_gain
 from .trim import offset_electrons, trip_points
 
 RANGES = ("fine", "coarse")
 LINEARITY_POINTS = 8
+# peaking select: 1 with peak_long, -1 with peak_short, 0 with neither
+PEAKING_SELECTS = (-1, 0, 1)
+SELECT_TOLERANCE = 20e-9
 CHANNEL_PULSES = 5
 COUNT_WINDOW = 4e-6
+# the start-up window closes this long before done crosses vddd/2, ahead of its edge
+DONE_GUARD = 20e-9
 # lowest high level that a disc_out on vddd can have (1.62 V supply, with margin)
 MIN_LOGIC_HIGH = 1.0
 
@@ -62,6 +68,19 @@ def pulse(run):
         amplitude, peak_time = peak(run, f"pulse_{name}.dat", t0)
         figures[f"tpeak_{name}_us"] = (peak_time - t0) * 1e6
         figures[f"gain_{name}_uv_e"] = amplitude / charge * 1e6
+
+    # the deck chose the peaking select from its own reading of the test pulse
+    t0 = run.key("pulse.txt", "test_t0")
+    test_peak = peak(run, "pulse_test.dat", t0)[1] - t0
+    deck_peak = run.positive_key("pulse.txt", "test_tpeak_s")
+    if abs(deck_peak - test_peak) > SELECT_TOLERANCE:
+        raise MeasureError(f"{run.folder / 'pulse.txt'}: the deck read the test pulse peaking at {deck_peak * 1e6:.4g} us, "
+                           f"pulse_test.dat peaks at {test_peak * 1e6:.4g} us")
+    select = run.key("pulse.txt", "select")
+    if select not in PEAKING_SELECTS:
+        raise MeasureError(f"{run.folder / 'pulse.txt'}: select = {select:g} is none of {PEAKING_SELECTS}")
+    figures["tpeak_test_us"] = test_peak * 1e6
+    figures["peaking_select"] = int(select)
     return figures
 
 
@@ -139,7 +158,56 @@ def channel(run):
     return figures
 
 
-BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "trim": trim, "channel": channel}
+def startup(run):
+    """Settle margin from the supply ramp, with both bands from the gain pulse after done.
+
+    The settled levels and vddd come from the operating point of the same circuit
+    (startup_op.txt), the rest from the transient (startup.dat, startup.txt).
+    """
+    path, data = run.waveform("startup.dat", 6)
+    time, csa, shp, settle, trim3, done = data.T
+    threshold = run.positive_key("startup_op.txt", "vddd_v") / 2
+    if run.key("startup_op.txt", "settle_v") >= threshold:
+        raise MeasureError(f"{run.folder / 'startup_op.txt'}: settle is high at the operating point")
+    levels = (run.key("startup_op.txt", "csa_settled_v"), run.key("startup_op.txt", "shp_settled_v"))
+    t0 = run.positive_key("startup.txt", "gain_t0")
+    charge = run.positive_key("startup.txt", "gain_q_e")
+    cinj = run.positive_key("startup.txt", "cinj_ff")
+    if np.interp(t0, time, done) < threshold:
+        raise MeasureError(f"{path}: done is low at the gain pulse at {t0:g} s, calibration not finished")
+    try:
+        csa_gain = step_gain(time, csa, t0, charge, polarity=1)
+        shp_gain = step_gain(time, shp, t0, charge, polarity=-1)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if shp_gain < MIN_SHAPER_GAIN or csa_gain <= 0:
+        before = float(np.interp(t0, time, csa))
+        raise MeasureError(f"{path}: no answer to the gain pulse ({shp_gain * 1e6:.3g} uV/e- at shp_out, "
+                           f"{csa_gain * 1e6:.3g} uV/e- at csa_out); csa_out is {before:.4g} V before the pulse "
+                           f"against {levels[0]:.4g} V at the operating point")
+    # The window ends just before done rises. cal falls on the same clock edge and kicks shp_out
+    # through the threshold switch for some 60 ns, which is after the trim and not settling.
+    done_at = first_rise(time, done, threshold)
+    if done_at is None:
+        raise MeasureError(f"{path}: done never rises")
+    try:
+        margin, decision, last = settle_margin(time, csa, shp, trim3, levels, (csa_gain, shp_gain), threshold,
+                                               min(t0, done_at - DONE_GUARD))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if np.interp(decision, time, settle) >= threshold:
+        raise MeasureError(f"{path}: settle is high at the first trim decision")
+    return {
+        "settle_margin_us": margin * 1e6,
+        "first_decision_us": decision * 1e6,
+        "last_outside_us": last * 1e6,
+        "gain_uv_per_e": shp_gain * 1e6,
+        "csa_gain_uv_per_e": csa_gain * 1e6,
+        "cinj_ff": cinj,
+    }
+
+
+BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "trim": trim, "channel": channel, "startup": startup}
 
 
 def show(value):

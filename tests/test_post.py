@@ -28,10 +28,12 @@ def run_post(bench, folder, through="dir"):
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
-def pulse_folder(folder):
+def pulse_folder(folder, deck_test_peak=1.31e-6, select=-1):
     write_wrdata(folder / "pulse_fine.dat", ["time", "v(shp_out)"], TIME, cr_rc(TIME, 0.080, 1.05e-6, 2e-6))
     write_wrdata(folder / "pulse_coarse.dat", ["time", "v(shp_out)"], TIME, cr_rc(TIME, 0.080, 0.95e-6, 2.5e-6))
-    write_keys(folder / "pulse.txt", fine_t0=2e-6, fine_q_e=1000, coarse_t0=2.5e-6, coarse_q_e=10000)
+    write_wrdata(folder / "pulse_test.dat", ["time", "v(shp_out)"], TIME, cr_rc(TIME, 0.070, 1.3e-6, 1.5e-6))
+    write_keys(folder / "pulse.txt", fine_t0=2e-6, fine_q_e=1000, coarse_t0=2.5e-6, coarse_q_e=10000,
+               test_t0=1.5e-6, test_tpeak_s=deck_test_peak, select=select)
     return folder
 
 
@@ -43,6 +45,21 @@ def test_pulse(tmp_path):
     assert values["tpeak_coarse_us"] == pytest.approx(0.95, abs=2e-3)
     assert values["gain_fine_uv_e"] == pytest.approx(80.0, rel=1e-3)
     assert values["gain_coarse_uv_e"] == pytest.approx(8.0, rel=1e-3)
+    assert values["tpeak_test_us"] == pytest.approx(1.3, abs=2e-3)
+    assert values["peaking_select"] == -1
+
+
+def test_pulse_test_reading_that_disagrees_is_refused(tmp_path):
+    result = run_post("pulse", pulse_folder(tmp_path, deck_test_peak=1.1e-6))
+    assert result.returncode != 0
+    assert "the deck read the test pulse peaking at 1.1 us" in result.stderr
+    assert result.stdout == ""
+
+
+def test_pulse_unknown_select_is_refused(tmp_path):
+    result = run_post("pulse", pulse_folder(tmp_path, select=2))
+    assert result.returncode != 0
+    assert "select = 2 is none of" in result.stderr
 
 
 def test_linearity(tmp_path):
