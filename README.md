@@ -1,37 +1,43 @@
 # Subpix
 
-Subpix is one photon-counting pixel channel for an industrial X-ray imager, designed at transistor level on SKY130 (sky130A, 1.8 V, 1.62 to 1.98 V, -40 to 85 C). A charge-sensitive amplifier with a switched feedback capacitor (3,000 e- fine and 30,000 e- coarse ranges) and Krummenacher leakage feedback drives a CR-RC shaper with a 1 us peaking time, followed by a two-stage discriminator whose offset is trimmed at start-up by a 5-bit current DAC. A SystemVerilog sequencer runs the trim by successive approximation with majority reads and is co-simulated with the transistors in ngspice through d_cosim.
+Subpix is one photon-counting pixel channel for an industrial X-ray imager, designed at transistor level on SKY130 (sky130A, 1.8 V, 1.62 to 1.98 V, -40 to 85 C). A charge-sensitive amplifier with a switched feedback capacitor (3,000 e- fine and 30,000 e- coarse ranges) and Krummenacher leakage feedback drives a CR-RC shaper with a 1 us peaking time, followed by a two-stage discriminator whose offset is trimmed at start-up by a 5-bit current DAC. A SystemVerilog sequencer runs the trim by successive approximation with majority reads and is co-simulated with the transistors in ngspice through d_cosim. After power-up its settle output puts the front end into a fast start, so that the CSA follows its leakage before the first trim decision.
 
 ```
  detector        +---------+ csa_out  +--------+ shp_out +---------------+ disc_out
  100 fF, leakage-| CSA     |--------->| CR-RC  |-------->| discriminator |--------> sequencer
- Cinj (kit MIM)--| Cf fine |  (NMOS   | shaper |  vth -->| stage 1 | 2   |
-                 | Cf coarse, follower)+--------+         |  ^ trim DAC   |
-                 | Krummenacher                           +--|------------+
-                 +---------+                                 | trim[4:0], cal
-   iref -> bias mirrors -> every block                       subpix_seq (SystemVerilog, d_cosim)
+ Cinj 10 fF MIM--| Cf fine |  (NMOS   | shaper |  vth -->| stage 1 | 2   |
+                 | Cf coarse, follower)| peak   |         |  ^ trim DAC   |
+                 | Krummenacher, fast  | select |         +--|------------+
+                 | start   |           +--------+            | trim[4:0], cal
+                 +---------+                                 |
+   iref -> bias mirrors -> every block    settle <---------- subpix_seq (SystemVerilog, d_cosim, 2 MHz)
 ```
 
 ## Results
 
-Every figure is from the schematic (transistors with estimated wire loads), simulated by `signoff sim signoff/subpix.toml BENCH --corner CORNER` on this checkout. No block is drawn yet, so no figure is extracted, and no model exists yet.
+Figures come from the whole `signoff run signoff/subpix.toml` that `bash .ci/run` made on a clean clone of commit fcd66e2 (this checkout differs from it in documents only), unless the last column names another run. The CSA, bias and shaper are schematic (transistors with estimated wire loads); the discriminator and trim DAC are drawn by layout/draw.py and simulated as extracted (capacitance only) netlists in every bench. No model exists yet.
 
-| row (limit) | tt | slow_cold | fast_hot | run |
+| row (limit) | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| ENC, fine, 100 pA (at most 70 e- rms) | 61.0 | 61.1 | 62.3 | noise, schematic .noise estimate |
-| ENC stretch (50 e- rms) | missed, 61.0 | 61.1 | 62.3 | noise |
-| ENC at 1 nA (reported) | 137.4 | 151.8 | 130.8 | noise |
-| nine-read residual from noise (reported) | 24.8 | 24.8 | 25.3 | noise |
-| peaking fine / coarse (0.8 to 1.4 us) | 1.112 / 1.057 | 1.292 / 1.236 | 0.961 / 0.894 | pulse |
+| ENC, fine, 100 pA (at most 70 e- rms) | 60.8 | 59.0 | 63.9 | noise, .noise estimate |
+| ENC stretch (50 e- rms) | missed, 60.8 | 59.0 | 63.9 | noise |
+| ENC at 1 nA (reported) | 133.1 | 125.9 | 150.5 | noise |
+| nine-read residual from noise (reported) | 24.7 | 24.0 | 26.0 | noise |
+| peaking fine / coarse (0.8 to 1.4 us) | 1.105 / 1.051 | 1.073 / 1.018 | 1.126 / 1.059 | pulse, with the peaking select of the production test (0, short, long) |
 | follower output resistance (at most 10% of R1) | 5.8% | 4.2% | 7.8% | pulse |
-| INL fine / coarse (3% FS) | 1.54 / 0.15 | 1.50 / 0.12 | 1.46 / 0.13 | linearity |
-| phase margin fine / coarse / shaper (at least 55 deg) | 88.7 / 69.5 / 94.1 | 88.6 / 60.4 / 102.1 | 89.8 / 70.5 / 88.7 | loop |
-| power after calibration, tt (at most 60 uW) | 43.7 | | | channel |
-| counts of 1,000 e- and 250 e- pulses (5 of 5, 0 of 5) | 5 / 0 | 5 / 0 | 5 / 0 | channel, nine-read calibration, vth at 500 e- from the measured 75.7 uV/e- |
-| residual after one-read trim (+-60 e-), 20 mismatch samples | -10.7 to 13.1 | -11.3 to 16.9 over the 20 extreme samples | | trim, schematic disc and DAC (the row asks for extracted ones, listed in signoff/pending) |
-| offset before trim (reported), same samples | -71.9 to 106.6 (sigma 38) | | | trim |
+| shaper tail sink above saturation (reported) | 157 mV | 76 mV | 232 mV | pulse |
+| INL fine / coarse, 10 to 100% of full scale (3% FS) | 1.80 / 0.18 | 1.34 / 0.12 | 2.26 / 0.17 | linearity |
+| phase margin fine / coarse / shaper (at least 55 deg) | 87.2 / 65.5 / 87.8 | 87.2 / 56.5 / 94.4 | 88.4 / 66.6 / 81.4 | loop |
+| power after calibration, tt (at most 60 uW) | 49.9 | 40.6 | 58.5 | channel (only tt is a row) |
+| counts of 1,000 e- and 250 e- pulses (5 of 5, 0 of 5) | 5 / 0 | 5 / 0 | 5 / 0 | channel, nine-read calibration, vth at 500 e- from the measured gain (76.9, 60.9, 97.7 uV/e-) |
+| residual after one-read trim (+-60 e-), extracted discriminator and DAC | -15.2 to 15.0 (20 samples) | -12.9 to 15.5 (10 samples) | -9.1 to 10.2 (10 samples) | trim |
+| offset before trim (reported), same samples | -104.6 to 66.8 | -133.6 to 63.2 | -80.5 to 40.7 | trim |
+| start-up settle margin (at least 0 us) | 1,630 | 1,159 | not yet run | startup command bench, single-corner runs recomputed with the window that closes before done (doc/startup.md) |
+| peaking at the crossings (0.8 to 1.4 us) | 0.896 to 1.255 us over six crossings | | | `make crossings`, pulse and loop only (doc/crossings.md) |
+| discriminator delay at 1 mV overdrive / gain (at most 200 ns / at least 2000) | 144.9 ns / 3378 | 143.8 ns / 3318 | 155.1 ns / 3431 | signoff/disc.toml, extracted |
+| trim DAC worst DNL (at most 0.5 LSB) | 0.013 | 0.013 | 0.011 | signoff/trim_dac.toml, extracted |
 
-Figures at slow_cold and fast_hot of the loop, noise, pulse and linearity benches come from single-corner runs of those benches. The channel and trim figures at every corner and sample come from one whole `signoff run signoff/subpix.toml` on this checkout (verdict SIGNOFF OPEN, 517 s for the rows); every row or part not yet met or built is listed in signoff/pending, which CI prints. The follower is an NMOS in its own p-well rather than the planned PMOS, because the kit PMOS needs 0.9 to 1.06 V of source-gate voltage and leaves no headroom.
+The follower is an NMOS in its own p-well rather than the planned PMOS, because the kit PMOS needs 0.9 to 1.06 V of source-gate voltage and leaves no headroom. Each isolated p-well carries the kit's p-well diode to a deep n-well on vdd. The shaper has a peaking select (peak_long, peak_short) set once a die at production test; the crossings of supply, temperature and passives are in doc/crossings.md, and the start-up in doc/startup.md. Every row or part not yet met or built is listed in signoff/pending, which CI prints.
 
 ## Setup and the main job
 
@@ -40,20 +46,21 @@ bash .ci/run          # installs packages, builds, runs the tests and the whole 
 make channel          # main job: the whole channel with the co-simulated sequencer at tt
 ```
 
-`make test` runs the unit tests of the measurement code (pytest). `make startup` runs the supply-ramp start-up with the product sequencer, which prints when the shaper baseline settles within 10 e- of its operating point. `make gmid` builds the gm/ID tables that the sizing comments quote.
+`make test` runs the unit tests of the measurement code (pytest). `make startup` runs the start-up bench (supply ramp, product sequencer, 100 pA) at CORNER (tt by default), and `make startup-0na` and `make startup-1na` at those leakages. `make crossings` runs the pulse, loop and start-up benches at the six crossings of the specification's ranges. `make layout` draws the discriminator and trim DAC into build/layout, and `make layout-png` redraws their pictures in doc/. `make gmid` builds the gm/ID tables that the sizing comments quote.
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine (`signoff help`). It runs the benches of signoff/subpix.toml at the three corners and with mismatch samples, and holds each figure to the specification's limits, which signoff/subpix.limits.toml keeps as an equal copy of the locked file. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command of the machine (`signoff help`). It runs the benches of signoff/subpix.toml at the three corners and with mismatch samples, and holds each figure to the specification's limits, which signoff/subpix.limits.toml keeps as an equal copy of the locked file. signoff/disc.toml and signoff/trim_dac.toml check the drawn blocks (DRC, LVS, extraction and one row each), and signoff/crossings.toml holds the peaking rows at the two crossings that the peaking select mends. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file: bias, csa, shaper, disc, trim_dac, and channel.spice wiring them |
-| benches/ | ngspice decks: noise, loop, pulse, linearity, trim, channel, startup, and the block bench disc.sp |
+| benches/ | ngspice decks: noise, loop, pulse, linearity, trim, channel, the block benches disc.sp and dac.sp, and the fixtures they share (injection.inc, channel_fixture.inc, startup_fixture.inc, peaking_test.inc) |
 | rtl/ | subpix_seq.sv and its d_cosim wrapper |
-| subpix/ | the measurements that benches run as post scripts |
+| subpix/ | the measurements that benches run as post scripts, and the start-up command bench |
+| layout/ | draw.py, the gdstk script that draws the discriminator and trim DAC, and png.py for their pictures |
 | tests/ | pytest tests of the measurements; tests/cases holds the inputs written here |
-| doc/ | design_review.rst, and doc/failures with a note for each design failure met |
+| doc/ | design_review.rst, startup.md, crossings.md, the layout pictures, and doc/failures with a note for each design failure met |
 | scripts/ | gmid.py |
