@@ -46,7 +46,7 @@ xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets how long the start-up takes after settle
 
 * Fast start of the compensation while settle is high. The pair turns csa_out into a sink
-* current into a diode about 600 times the compensation device, and ikrum_half is joined to it,
+* current into a diode about 840 times the compensation device, and ikrum_half is joined to it,
 * so the compensation current follows csa_out in proportion and the CSA is the only integrator
 * of the loop. An integrating drive here would wind up while csa_out sits on a rail. The pair
 * is balanced at about 100 pA of compensation current, so csa_out comes to rest near agnd and
