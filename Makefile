@@ -15,7 +15,7 @@ build: cosim layout
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-cosim: $(COSIM)/subpix_seq.vvp $(COSIM)/subpix_seq_bench.vvp $(COSIM)/subpix_seq_model.inc
+cosim: $(COSIM)/subpix_seq.vvp $(COSIM)/subpix_seq_bench.vvp $(COSIM)/subpix_seq_model.inc $(COSIM)/subpix_seq_product_model.inc
 
 $(COSIM)/subpix_seq.vvp: $(SEQUENCER_RTL)
 	mkdir -p $(COSIM)
@@ -30,11 +30,15 @@ $(COSIM)/subpix_seq_bench.vvp: $(SEQUENCER_RTL)
 
 # ngspice takes the vvp path from the working directory and lowers its case, so the
 # model gets the absolute path, which sign-off also replaces with a link in its run folder.
-# It is written on every make cosim, because a moved checkout changes that path.
-$(COSIM)/subpix_seq_model.inc: $(COSIM)/subpix_seq.vvp $(COSIM)/subpix_seq_bench.vvp FORCE
-	printf '%s\n' \
-	  '.model seq_cosim d_cosim simulation="ivlng" sim_args=["$(abspath $(COSIM)/subpix_seq_bench.vvp)"]' \
-	  '.model seq_cosim_product d_cosim simulation="ivlng" sim_args=["$(abspath $(COSIM)/subpix_seq.vvp)"]' > $@
+# Both files name the model seq_cosim, which benches/sequencer_cosim.inc instantiates:
+# the bench build for the benches that start from the operating point, the product
+# build for the start-up bench. They are written on every make cosim, because a moved
+# checkout changes the path.
+$(COSIM)/subpix_seq_model.inc: $(COSIM)/subpix_seq_bench.vvp FORCE
+	printf '%s\n' '.model seq_cosim d_cosim simulation="ivlng" sim_args=["$(abspath $<)"]' > $@
+
+$(COSIM)/subpix_seq_product_model.inc: $(COSIM)/subpix_seq.vvp FORCE
+	printf '%s\n' '.model seq_cosim d_cosim simulation="ivlng" sim_args=["$(abspath $<)"]' > $@
 
 # gds of the discriminator and the trim DAC in build/, never committed; layout-png redraws
 # the committed pictures doc/layout_disc.png and doc/layout_trim_dac.png from it

@@ -29,9 +29,7 @@ vstair stair 0 pwl(0 0
 einj inj_src 0 stair 0 {dv_unit}
 .include injection.inc
 
-* clock, reset and static pins through their drivers
-vclk clk_src 0 pulse(0 {vddd} 50n 2n 2n 248n 500n)
-rclk clk_src clk 100
+* reset and static pins through their drivers (the clock is in sequencer_cosim.inc)
 vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+5n} {vddd})
 rrst rst_src rst_n 100
 vstart start_src 0 0
@@ -41,6 +39,7 @@ rnine nine_src nine_reads 100
 vcoarse coarse_src 0 0
 rcoarse coarse_src coarse 100
 
-* channel and co-simulated sequencer
+* channel and co-simulated sequencer, in the build without a settle phase
 xch in agnd vth iref coarse cal settle 0 0 trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+.include ../build/cosim/subpix_seq_model.inc
 .include sequencer_cosim.inc

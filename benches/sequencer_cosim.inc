@@ -1,7 +1,16 @@
-* calibration sequencer, co-simulated in Icarus through d_cosim
-* make cosim writes the d_cosim model, whose long count of 16 cycles and missing settle
-* phase suit benches that start from the operating point
-.include ../build/cosim/subpix_seq_model.inc
+* calibration sequencer, co-simulated in Icarus through d_cosim, with its 2 MHz clock
+* The including deck first includes the d_cosim model seq_cosim that make cosim writes:
+* build/cosim/subpix_seq_model.inc (long count of 16 cycles, no settle phase) for benches
+* that start from the operating point, build/cosim/subpix_seq_product_model.inc (the
+* product counts) for the start-up bench.
+
+* The clock is a digital oscillator: its edges are events of the co-simulation and no
+* analog source, so they add no breakpoints and no short steps to the transient.
+* init_phase 144 degrees puts the first rise at 50 ns, then every 500 ns.
+vseq_clock seq_clock_ctl 0 1
+aseq_clock seq_clock_ctl clk_d seq_clock
+.model seq_clock d_osc cntl_array=[0 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=144
++ rise_delay=1n fall_delay=1n
 
 * thresholds at exactly vddd/2, so that no unknown state reaches the synchroniser
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
@@ -9,6 +18,6 @@
 
 * every output is low at the operating point and takes its reset value within
 * the first few ns of the transient (trim 10000, cal 1, settle 0, done 0)
-aseq_in [clk rst_n start nine_reads disc_out] [clk_d rst_n_d start_d nine_reads_d disc_d] seq_in
+aseq_in [rst_n start nine_reads disc_out] [rst_n_d start_d nine_reads_d disc_d] seq_in
 aseq [clk_d rst_n_d start_d nine_reads_d disc_d] [done_d cal_d settle_d trim4_d trim3_d trim2_d trim1_d trim0_d] seq_cosim
 aseq_out [done_d cal_d settle_d trim4_d trim3_d trim2_d trim1_d trim0_d] [done cal settle trim4 trim3 trim2 trim1 trim0] seq_out

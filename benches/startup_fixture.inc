@@ -19,9 +19,7 @@ vstep step 0 pwl(0 0 {t_gain} 0 {t_gain+20n} -1)
 einj inj_src 0 step 0 16m
 .include injection.inc
 
-* clock, power-up reset and static pins
-vclk clk_src 0 pulse(0 {vddd} 50n 2n 2n 248n 500n)
-rclk clk_src clk 100
+* power-up reset and static pins (the clock is in sequencer_cosim.inc)
 vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+5n} {vddd})
 rrst rst_src rst_n 100
 vstart start_src 0 0

@@ -143,7 +143,9 @@ xkhd1 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xkhd2 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold diode unit, short so that hold settles in about 0.1 ms
 xkhs kdiv3 settle_b hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass switch, kdiv3 sits 0.6 to 0.9 V above vss
 
-* tail of the fast pair, always on
+* tail of the fast pair: a small part always on, the rest only while settle is high
 xkta ikrum_fast iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 120 nA, an eighth of the reference
+xktb ktb iref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=9.08 ps=9.08 $ 1.875 uA, with xkta 2 uA
+xkts ikrum_fast settle_on ktb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, opens one inverter after xkfs
 
 .ends bias

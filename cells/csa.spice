@@ -48,14 +48,16 @@ xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compen
 * Fast start of the compensation while settle is high. The pair turns csa_out into a sink
 * current into a diode about 840 times the compensation device, and ikrum_half is joined to it,
 * so the compensation current follows csa_out in proportion and the CSA is the only integrator
-* of the loop. An integrating drive here would wind up while csa_out sits on a rail. The pair
-* is balanced at about 100 pA of compensation current, so csa_out comes to rest near agnd and
-* the main pair takes over from there. With settle low only the switch opens. The tail stays on,
-* so that kfo sits near ikrum_half and the switch is off by its whole gate overdrive; a floating
-* kfo rises to vdd and the switch then leaks tens of pA into ikrum_half at fast_hot.
-xkfa kfo csa_out ikrum_fast vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 nA a side in weak inversion, small gate load on csa_out
-xkfb vdd agnd ikrum_fast vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
-xkfd kfo kfo vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 $ w/l 840 times xlc, 290 pA of compensation at most, low impedance puts the ikrum_half pole above the loop crossover
+* of the loop. An integrating drive here would wind up while csa_out sits on a rail. The tail is
+* 2 uA while settle is high, so the diode can take the compensation of 1 nA and more, and the
+* pair is skewed one unit against eight, so that it balances between 100 pA and 1 nA (about
+* 200 pA at tt) and csa_out rests within about 100 mV of its level; the main pair takes over.
+* With settle low the switch opens and the tail drops to 120 nA, which stays on, so that kfo
+* sits near ikrum_half and the switch is off by its whole gate overdrive; a floating kfo rises
+* to vdd and the switch then leaks tens of pA into ikrum_half at fast_hot.
+xkfa kfo csa_out ikrum_fast vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit against eight, lvt for tail headroom at slow_cold
+xkfb vdd agnd ikrum_fast vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side, eight units, the balance between 100 pA and 1 nA of compensation
+xkfd kfo kfo vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 $ w/l 840 times xlc, so 2 uA of tail is some nA of compensation, low impedance puts the ikrum_half pole above the loop crossover
 xkfs ikrum_half settle_b kfo vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pass switch, twice the dummy
 xkfx ikrum_half settle_on ikrum_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, takes back the switch charge at release
 

@@ -3,9 +3,9 @@ Design review
 
 The channel plan was reviewed before design work (rows 1 to 8), and the first cut was then
 simulated from a supply ramp, at the crossings of the specification's ranges and at single
-corners, which found rows 9 to 19. Row P1 is a case found by a second reading of the plan and
+corners, which found rows 9 to 19; the start-up runs at 0 and 1 nA found rows 20 and 21. Row P1 is a case found by a second reading of the plan and
 the specification. Each finding was fixed in the plan, or in the design where the plan was
-silent. No limit of the specification was eased. The last column names the bench, test or run
+silent, except row 21, which is open. No limit of the specification was eased. The last column names the bench, test or run
 that covers the finding in this project; a cover that is not built yet, or a figure still
 missed, is listed in signoff/pending.
 
@@ -142,8 +142,9 @@ missed, is listed in signoff/pending.
      - serious
      - sequencer clock 2 MHz (reads 3 cycles apart, short wait 16 cycles), long count 9,000
        cycles, maximum step one clock period except around the gain pulse, the bench listed
-       first
-     - CI time, recorded with the bench's slowest corner in doc/startup.md
+       first; the clock is a digital oscillator of the co-simulation, whose edges add no
+       breakpoints (about 70 s at tt against 29 minutes with an analog clock)
+     - CI time, recorded with the bench's slowest corner in the README
    * - 18
      - the benches' sequencer build would keep settle high through calibration and counting
      - serious
@@ -157,6 +158,23 @@ missed, is listed in signoff/pending.
      - settled levels from a separate operating point of the same circuit with settle low; the
        bench fails when the 1,000 e- pulse after done gets no answer
      - row startup; tests/test_startup.py
+   * - 20
+     - the fast start cannot follow 1 nA: its largest compensation, the 120 nA tail over the
+       diode ratio, is about 290 pA at tt, so the CSA stays railed through the settle phase
+     - serious
+     - a 2 uA tail while settle is high (120 nA after), and a pair of one lvt unit against eight,
+       which balances between 100 pA and 1 nA
+     - make startup-1na (csa_out 91 mV above its level within 0.1 ms at tt); row startup at
+       every corner and at the six crossings
+   * - 21
+     - the Krummenacher loop oscillates from about 500 pA up at tt, from the operating point too
+       (a 1,000 e- pulse starts a growing oscillation of some 0.75 ms period at 1 nA); enc_1na is
+       a .noise figure about an operating point that does not hold
+     - serious
+     - open: Cg 2 pF, Ikrum doubled or four times, and both together were tried in scratch
+       transients, and none is stable at 2 nA
+     - listed in signoff/pending (leakage_stability, startup_1na);
+       doc/failures/frontend-krummenacher-oscillation.md
    * - P1
      - a start pulse during the power-up wait: if start may cut the long wait short (as the
        benches would like), a host that pulses start 10 us after releasing rst_n calibrates

@@ -14,7 +14,8 @@ from .post import Run, show, startup
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "startup_fixture.inc"
 CHANNEL = ROOT / "cells" / "channel.spice"
-SEQUENCER_MODEL = ROOT / "build" / "cosim" / "subpix_seq_model.inc"
+SEQUENCER_MODEL = ROOT / "build" / "cosim" / "subpix_seq_product_model.inc"
+SEQUENCER = ROOT / "benches" / "sequencer_cosim.inc"
 SEQUENCER_RTL = ROOT / "rtl" / "subpix_seq.sv"
 
 T_RELEASE = 20e-6
@@ -86,13 +87,9 @@ echo "{finished}"
 
 TRAN_DECK = """Subpix start-up from a supply ramp with the product sequencer
 {common}
-* product sequencer, with its settle phase and long count after reset
+* product sequencer, with its settle phase and long count after reset, and its clock
+.include {sequencer_model}
 .include {sequencer}
-.model seq_in adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=1n fall_delay=1n
-.model seq_out dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=2n t_fall=2n
-aseq_in [clk rst_n start nine_reads disc_out] [clk_d rst_n_d start_d nine_reads_d disc_d] seq_in
-aseq [clk_d rst_n_d start_d nine_reads_d disc_d] [done_d cal_d settle_d trim4_d trim3_d trim2_d trim1_d trim0_d] seq_cosim_product
-aseq_out [done_d cal_d settle_d trim4_d trim3_d trim2_d trim1_d trim0_d] [done cal settle trim4 trim3 trim2 trim1 trim0] seq_out
 
 .save v(xch.csa_out) v(xch.shp_out) v(settle) v(trim3) v(done) i(vcms)
 
@@ -102,7 +99,8 @@ set wr_singlescale
 set wr_vecnames
 let q_e = 1.602177e-19
 
-* The maximum step is one clock period, which the edges of the gain pulse shorten.
+* The maximum step is one clock period, which the edges of the gain pulse shorten;
+* the clock's edges are digital events and shorten no step.
 * The run stops once to scale the pulse from the capacitor measured in the first microsecond.
 stop when time = {t_scale}
 tran 10n {t_stop} 0 {max_step} uic
@@ -153,7 +151,7 @@ def write_decks(folder, header, netlist, leakage, t_gain):
     op_deck = folder / "startup_op.sp"
     tran_deck = folder / "startup_tran.sp"
     op_deck.write_text(OP_DECK.format(common=common, finished=FINISHED))
-    tran_deck.write_text(TRAN_DECK.format(common=common, sequencer=SEQUENCER_MODEL, t_scale=f"{T_SCALE:g}",
+    tran_deck.write_text(TRAN_DECK.format(common=common, sequencer_model=SEQUENCER_MODEL, sequencer=SEQUENCER, t_scale=f"{T_SCALE:g}",
                                           t_stop=f"{t_gain + PULSE_RECORD:g}", max_step=f"{CLOCK_PERIOD:g}",
                                           charge=GAIN_CHARGE_E, t_gain=f"{t_gain:g}", finished=FINISHED))
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -205,7 +203,7 @@ def main(argv=None):
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     try:
-        for path in (header, netlist, FIXTURE, CHANNEL, SEQUENCER_MODEL):
+        for path in (header, netlist, FIXTURE, CHANNEL, SEQUENCER_MODEL, SEQUENCER):
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file" + (" (make cosim writes it)" if path == SEQUENCER_MODEL else ""))
         op_deck, tran_deck = write_decks(folder, header, netlist, args.leakage, gain_time(long_count()))

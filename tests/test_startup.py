@@ -216,7 +216,7 @@ def test_decks_hold_one_circuit(tmp_path):
     assert "d_cosim" not in op and "seq_cosim" not in op
     for node in ("done", "cal", "settle", "trim4", "trim3", "trim2", "trim1", "trim0"):
         assert f"v{node} {node} 0 0" in op
-    assert "seq_cosim_product" in tran and "\nop\n" not in tran
+    assert "subpix_seq_product_model.inc" in tran and "sequencer_cosim.inc" in tran and "\nop\n" not in tran
     assert "tran 10n 0.00434 0 5e-07 uic" in tran
     assert "vstep step 0 pwl(0 0 {t_gain} 0 {t_gain+20n} -1)" in FIXTURE_TEXT and ".param t_gain = 0.0043" in common
     assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
@@ -309,3 +309,13 @@ def test_post_startup_counts_a_kick_during_the_search(tmp_path):
     result = run_post(kicked_folder(tmp_path, 220e-6))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["settle_margin_us"] < -15
+
+
+def test_one_digital_clock_for_every_cosimulated_bench():
+    """The sequencer clock is a d_osc event source in the shared include, never an analog edge."""
+    shared = (ROOT / "benches" / "sequencer_cosim.inc").read_text()
+    assert "d_osc" in shared and "freq_array=[2e6 2e6]" in shared
+    assert "aseq_clock seq_clock_ctl clk_d seq_clock" in shared
+    for fixture in ("startup_fixture.inc", "channel_fixture.inc"):
+        text = (ROOT / "benches" / fixture).read_text()
+        assert "vclk" not in text and "pulse(" not in text

@@ -38,7 +38,20 @@ Schematic runs of the pulse and loop benches by `make crossings CROSSING_BENCHES
 | tt_hot_low_supply | 0 | 1.173 | 1.113 | 1.105 | 87.1 / 64.8 | 88.3 |
 | tt_cold_high_supply | 0 | 1.046 | 0.988 | 1.105 | 88.2 / 67.8 | 91.9 |
 
-Every peaking time lies in the 0.8 to 1.4 us window and every phase margin is above 55 degrees. Before the select the first cut peaked at 1.484 and 1.433 us at ff_hot_high_rc and at 0.839 and 0.766 us at ss_cold_low_rc (fine and coarse). The two mended crossings are kept as rows of signoff/crossings.toml, which CI runs. `make crossings` runs the pulse, loop and start-up benches at all six; the start-up bench has not been run at the crossings, which signoff/pending lists.
+Every peaking time lies in the 0.8 to 1.4 us window and every phase margin is above 55 degrees. Before the select the first cut peaked at 1.484 and 1.433 us at ff_hot_high_rc and at 0.839 and 0.766 us at ss_cold_low_rc (fine and coarse). The two mended crossings are kept as rows of signoff/crossings.toml, which CI runs. These pulse and loop runs predate the widened fast start (a 2 uA tail while settle is high and a skewed pair in the CSA); the fast start is idle in both benches, and they were not run again.
+
+Schematic runs of the start-up bench (100 pA, product sequencer, supply ramp) by `make crossings CROSSING_BENCHES=startup JOBS=6`, with the widened fast start and the discriminator and trim DAC extracted. The peaking select is 0 in this bench.
+
+| crossing | settle margin (us) | csa_out last outside its band (us) | shaper gain (uV/e-) | CSA gain (uV/e-) |
+|---|---|---|---|---|
+| ff_hot_high_rc | 1,055.3 | 3,477.7 | 61.37 | 25.57 |
+| ss_cold_low_rc | 417.5 | 4,115.6 | 94.15 | 38.74 |
+| ff_hot_low_supply | 1,582.3 | 2,950.7 | 96.58 | 40.85 |
+| slow_cold | 1,110.6 | 3,422.5 | 60.97 | 25.25 |
+| tt_hot_low_supply | 1,343.6 | 3,189.4 | 76.32 | 32.05 |
+| tt_cold_high_supply | 1,330.8 | 3,202.3 | 76.82 | 31.94 |
+
+The first trim decision comes at 4,533.1 us in every run, so the row startup (at least 0) holds at all six crossings. The smallest margin is 417 us, at ss_cold_low_rc, where csa_out came into its band last (4,115.6 us); its cause was not analysed.
 
 ## Where the spread comes from
 

@@ -8,11 +8,11 @@ After power-up reset the sequencer asserts settle for a fixed count and then wai
 |---|---|---|---|
 | filter bypass xspf, xsnf | bias | pbias joined to pbias_raw, nbias to nbias_raw | open, no voltage across either switch |
 | kdiv3 hold xkh*, xkhd*, xkhs | bias | kdiv3 joined to hold, a node sunk by a copy of the kdiv2 diode (about 64 Ikrum) through three w=1 um, l=0.5 um diode units | pass switch open, hold kept at its level |
-| fast pair xkfa, xkfb with its tail xkta | csa, bias | csa_out against agnd steers up to 120 nA into the diode xkfd (w/l 840 times that of xlc), and ikrum_half is joined to that diode through xkfs | xkfs open; the tail stays on, so that kfo sits near ikrum_half and xkfs is off by its whole gate overdrive |
+| fast pair xkfa, xkfb with its tails xkta, xktb | csa, bias | csa_out against agnd steers up to 2 uA (xkta 120 nA and xktb 1.875 uA through its switch xkts) into the diode xkfd (w/l 840 times that of xlc), and ikrum_half is joined to that diode through xkfs | xkfs open, then xkts one inverter later; xkta stays on, so that kfo sits near ikrum_half and xkfs is off by its whole gate overdrive |
 | dummy xkfx | csa | | takes back the charge of xkfs at release |
 | settle drivers xsd* | bias, csa | two inverters on vddd a cell | |
 
-The fast pair is a proportional drive: the compensation current follows csa_out through the diode, so the CSA is the only integrator in the loop and nothing winds up while csa_out sits on a rail. The diode holds ikrum_half at a low impedance, which puts the pole of the ikrum_half node above the loop crossover, and it allows at most 290 pA of compensation at tt, which charges the CSA input from its power-up level in about 0.45 ms at tt. The pair is balanced near 100 pA of leakage, so csa_out comes to rest some 15 mV below agnd, and the main pair takes over from there at release. The remaining offset of csa_out decays after release with the ikrum_half mode, tau = Cg nUt / (Ileak + Ikrum/2), which is why Cg was lowered from 1.9 pF to 1 pF. A floating kfo rises to vdd after release, and xkfs then leaks tens of pA into ikrum_half at fast_hot, which is why the tail of the fast pair is never cut.
+The fast pair is a proportional drive: the compensation current follows csa_out through the diode, so the CSA is the only integrator in the loop and nothing winds up while csa_out sits on a rail. The diode holds ikrum_half at a low impedance, which puts the pole of the ikrum_half node above the loop crossover. Its largest compensation current is the tail over the diode ratio. With a tail of 120 nA that was about 290 pA at tt, which left the CSA railed through the whole settle phase at 1 nA (doc/failures/startup-fast-start-range.md), so the tail is 2 uA while settle is high. The pair is skewed, one lvt unit on csa_out against eight on agnd, so that it balances between 100 pA and 1 nA of compensation: during the settle phase csa_out rests 35 mV (tt), 46 mV (slow_cold) and 14 mV (fast_hot) below its settled level at 100 pA, and 91 mV above it at 1 nA and tt. With settle high the tail node sits at 84 mV at slow_cold (145 mV at tt, 200 mV at fast_hot), so at slow_cold the 2 uA tail runs in triode and gives less. The main pair takes over from these levels at release. The remaining offset of csa_out decays after release with the ikrum_half mode, tau = Cg nUt / (Ileak + Ikrum/2), which is why Cg was lowered from 1.9 pF to 1 pF. A floating kfo rises to vdd after release, and xkfs then leaks tens of pA into ikrum_half at fast_hot, which is why xkta is never cut.
 
 ikrum_half and kdiv3 gain pmos junctions to vdd only, and no nmos drain, because ngspice's gmin of 1e-12 S on a junction is about 1 pA on nodes that carry 3 to 7 pA. The junctions of xkfs and xkfx shift the operating point of csa_out by this artefact (to 0.607 V at tt), and the start-up bench judges against the operating point of the same circuit.
 
@@ -38,7 +38,7 @@ The start-up bench is the command bench startup of signoff/subpix.toml (subpix/s
 | startup_op.sp | op, supplies at their DC values | done, cal, settle and trim held at 0 by sources, as the co-simulation gives them at the operating point | startup_op.txt: csa_out and shp_out settled levels, settle, vddd |
 | startup_tran.sp | one transient from zero to 40 us after the gain pulse, uic, maximum step one clock period (500 ns) | the product sequencer through d_cosim, nine reads | startup.dat, startup.txt: gain pulse time and charge, injection capacitor |
 
-The operating point runs first and takes seconds, so a circuit without one stops the bench before the transient. Both decks run as `ngspice -b` with num_threads=1 and keep their logs (startup_op.log, startup_tran.log) in the run folder. The transient stops once at 1.5 us to scale the gain pulse from the injection capacitor measured in that first microsecond, then runs to its end 40 us after the 1,000 e- gain pulse. The pulse comes 130 us after the long count (reset release at 20 us plus LONG_WAIT clock periods, the default read from rtl/subpix_seq.sv). With the product count of 9,000 cycles it is at 4.65 ms. The nine-read search took 67 us after the long count in the tt run below, so done comes about 60 us ahead of the pulse. The edges of that pulse, and those of the clock, shorten the step around it. The operating point must be a separate simulation, because d_cosim runs one Icarus simulation an ngspice process and a second analysis in the same process (op before or after the transient) breaks the co-simulation with "mismatched XSPICE/co-simulator input counts", which voids the run.
+The operating point runs first and takes seconds, so a circuit without one stops the bench before the transient. Both decks run as `ngspice -b` with num_threads=1 and keep their logs (startup_op.log, startup_tran.log) in the run folder. The transient stops once at 1.5 us to scale the gain pulse from the injection capacitor measured in that first microsecond, then runs to its end 40 us after the 1,000 e- gain pulse. The pulse comes 130 us after the long count (reset release at 20 us plus LONG_WAIT clock periods, the default read from rtl/subpix_seq.sv). With the product count of 9,000 cycles it is at 4.65 ms. The nine-read search took 67 us after the long count in the tt run below, so done comes about 60 us ahead of the pulse. The edges of that pulse shorten the step around it. The clock is a digital oscillator (d_osc) in benches/sequencer_cosim.inc, which every co-simulated bench shares: its edges are events of the co-simulation and no analog source, so they add no breakpoints to the transient. With an analog pulse source and an adc_bridge in its place the run took about 29 minutes a corner and some 271,000 points; with the digital clock it takes about 70 s at tt and the figures agree (settle margin 1,631.02 against 1,630 us at tt, first decision at 4,533.25 us in both). The operating point must be a separate simulation, because d_cosim runs one Icarus simulation an ngspice process and a second analysis in the same process (op before or after the transient) breaks the co-simulation with "mismatched XSPICE/co-simulator input counts", which voids the run.
 
 The bench fails, and prints no figure, when either ngspice run exits non-zero, when its log holds an error, a d_cosim mismatch, a timestep failure or a fallback to a transient operating point, or when it stops before the deck's last line. It also fails when an output or one of its values is missing, when settle is high at the operating point, when done is low at the gain pulse, when the shaper answers the pulse with less than 20 uV/e-, or when settle is high at the first trim decision. The message names the file and the cause, and for a pulse without an answer it gives csa_out before the pulse against its operating point, so a railed CSA is named as such.
 
@@ -71,7 +71,13 @@ All figures are from the schematic CSA, bias and shaper, with the discriminator 
 | run | corner | result |
 |---|---|---|
 | `signoff sim signoff/subpix.toml startup --corner tt --out build/signoff-sbench -j 1`, an earlier state (settle 2,000 and long count 8,000 cycles, Cg 1.9 pF, margin window up to the gain pulse) | tt | settle_margin_us -54.06 as printed. csa_out was last more than 10 e- away at 1.81 ms. The last excursion was a kick of about 60 ns when cal falls at done (97 e- on shp_out, 13 e- on csa_out), after the trim. The window now closes 20 ns before done rises, which gives 2,224 us on the same record (`python3 -m subpix.post startup --dir`). 32 min 48 s wall |
-| `signoff sim signoff/subpix.toml startup --corner tt` and `--corner slow_cold`, each `-j 1`, side by side, this design | tt, slow_cold | printed -54.06 and -54.05 us, set by the same kick at done. Recomputed with the window that closes before done: 1,630 us (tt, last outside 2.90 ms) and 1,159 us (slow_cold, last outside 3.37 ms), first decision 4,533 us at both; shp_out gain 76.89 and 60.96 uV/e-, csa_out gain 32.09 and 25.25 uV/e-, injection capacitor 10.04 and 12.16 fF. About 29 min wall each, 271,000 points |
-| CI on a clean clone of commit fcd66e2 (`bash .ci/run`) | tt, slow_cold, fast_hot | still running when this record was written; see signoff/pending |
+| `signoff sim signoff/subpix.toml startup --corner tt` and `--corner slow_cold`, each `-j 1`, side by side, analog clock, fast start with the 120 nA tail | tt, slow_cold | printed -54.06 and -54.05 us, set by the same kick at done. Recomputed with the window that closes before done: 1,630 us (tt, last outside 2.90 ms) and 1,159 us (slow_cold, last outside 3.37 ms), first decision 4,533 us at both; shp_out gain 76.89 and 60.96 uV/e-, csa_out gain 32.09 and 25.25 uV/e-, injection capacitor 10.04 and 12.16 fF. About 29 min wall each, 271,000 points |
+| CI on a clean clone of commit fcd66e2 (`bash .ci/run`), analog clock, fast start with the 120 nA tail | tt, slow_cold, fast_hot | row startup met at all three (SIGNOFF FAIL of that run came from a planted patch that no longer applied) |
+| `make startup` (tt), with the digital clock, fast start with the 120 nA tail | tt | 1,631.05 us, first decision 4,533.1 us, last outside 2,902 us; 69.7 s wall (`time make startup`) |
+| `make startup-0na` and `make startup-1na` (tt), fast start with the 120 nA tail | tt | 0 nA: -53.64 us as printed, csa_out never back in its band. 1 nA: no answer to the gain pulse, csa_out railed high through the settle phase and at 0 V after release (doc/failures/startup-fast-start-range.md) |
+| `signoff sim signoff/subpix.toml startup --corner C --out build/scr/v3-C-100p` for C = tt, slow_cold, fast_hot, this design (2 uA tail while settle is high, pair of one lvt unit against eight) | tt, slow_cold, fast_hot | 1,613.2, 1,110.6 and 1,523.8 us; last outside 2,919.9, 3,422.5 and 3,009.3 us; shp_out gain 76.91, 60.97 and 97.79 uV/e-, csa_out gain 32.09, 25.25 and 41.17 uV/e- |
+| `make startup-0na`, this design | tt | -53.64 us as printed (a miss). csa_out is still 46.3 mV (1,430 e- at 32.09 uV/e-) below its settled level at the first decision and 0.8 e- on shp_out; it creeps back with a time constant of 2.5 to 2.8 ms (fitted between 2.5 and 4.5 ms), because at zero leakage only Ikrum/2 moves ikrum_half. Not mended; signoff/pending |
+| `make startup-1na`, this design | tt | fails: no answer to the gain pulse, csa_out at 1.162 V before it. The fast start holds csa_out 91 mV above its level within 0.1 ms, but after release csa_out oscillates between 0.03 and 1.17 V, because the Krummenacher loop itself is unstable from about 500 pA (doc/failures/frontend-krummenacher-oscillation.md). Not mended; signoff/pending |
+| `make crossings CROSSING_BENCHES=startup JOBS=6`, this design | the six crossings | met at all six, 417.5 to 1,582.3 us (doc/crossings.md) |
 
-make startup-0na and make startup-1na were not run, and signoff/pending lists them. The bench's slowest corner is named with CI's figures above.
+The misses at 0 and 1 nA are listed in signoff/pending with these figures. The bench's time at its slowest corner in CI is given in the README with the CI run.
