@@ -6,7 +6,7 @@ SEQUENCER_RTL := rtl/subpix_seq.sv rtl/subpix_seq_cosim.sv
 BENCH_LONG_WAIT := 16
 BENCH_SETTLE_WAIT := 0
 
-.PHONY: all build gmid cosim layout layout-png test signoff channel startup startup-0na startup-1na crossings clean FORCE
+.PHONY: all build gmid cosim layout layout-png test signoff channel startup startup-0na startup-1na crossings ring clean FORCE
 
 all: build
 
@@ -91,6 +91,16 @@ $(BUILD)/crossings/crossings.toml: signoff/crossings.toml FORCE
 	  '[[spec]]' 'name = "pm_csa_coarse"' 'figure = "loop.pm_coarse_deg"' 'min = 55' \
 	  '[[spec]]' 'name = "pm_shaper"' 'figure = "loop.pm_shaper_deg"' 'min = 55' \
 	  '[[spec]]' 'name = "startup"' 'figure = "startup.settle_margin_us"' 'min = 0' > $@
+
+# ring of the leakage compensation: csa_out after one pulse from the operating point at 100 pA,
+# 300 pA, 500 pA, 1 nA and 2 nA (benches/ring.sp), at CORNER; a record, not a row
+ring: build $(BUILD)/ring/ring.toml
+	signoff sim $(BUILD)/ring/ring.toml ring --corner $(CORNER) --out $(BUILD)/ring/run-$(CORNER)
+
+$(BUILD)/ring/ring.toml: signoff/subpix.toml FORCE
+	mkdir -p $(BUILD)/ring
+	printf '%s\n' 'include = "signoff/subpix.toml"' \
+	  '[[bench]]' 'name = "ring"' 'deck = "benches/ring.sp"' 'post = "python3 -m subpix.post ring"' > $@
 
 clean:
 	rm -rf $(BUILD)/gmid $(COSIM)

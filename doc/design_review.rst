@@ -167,13 +167,15 @@ missed, is listed in signoff/pending.
      - make startup-1na (csa_out 91 mV above its level within 0.1 ms at tt); row startup at
        every corner and at the six crossings
    * - 21
-     - the Krummenacher loop oscillates from about 500 pA up at tt, from the operating point too
-       (a 1,000 e- pulse starts a growing oscillation of some 0.75 ms period at 1 nA); enc_1na is
-       a .noise figure about an operating point that does not hold
+     - the Krummenacher loop oscillates from about 500 pA up at tt and slow_cold and at 1 nA at
+       fast_hot, from the operating point too (a 1,000 e- pulse starts a growing oscillation of
+       some 0.75 ms period); enc_1na is a .noise figure about an operating point that does not
+       hold
      - serious
      - open: Cg 2 pF, Ikrum doubled or four times, and both together were tried in scratch
        transients, and none is stable at 2 nA
-     - listed in signoff/pending (leakage_stability, startup_1na);
+     - make ring (benches/ring.sp, csa_out after one pulse at 100 pA to 2 nA); listed in
+       signoff/pending (leakage_stability, startup_1na);
        doc/failures/frontend-krummenacher-oscillation.md
    * - P1
      - a start pulse during the power-up wait: if start may cut the long wait short (as the

@@ -12,6 +12,7 @@ from .files import MeasureError, key, read_keys, read_wrdata
 from .linearity import inl_percent
 from .noise import MAJORITY_OF_NINE, enc_electrons
 from .pulse import pulse_peak
+from .ring import ring as ring_swings
 from .startup import MIN_SHAPER_GAIN, first_rise, settle_margin, step_gain
 from .trim import offset_electrons, trip_points
 
@@ -207,7 +208,24 @@ def startup(run):
     }
 
 
-BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "trim": trim, "channel": channel, "startup": startup}
+RING_LEAKAGES = ("100p", "300p", "500p", "1n", "2n")
+
+
+def ring(run):
+    """Early and late peak-to-peak of csa_out after one pulse, at each leakage of benches/ring.sp."""
+    t_inj = run.positive_key("ring.txt", "t_inj")
+    figures = {}
+    for leak in RING_LEAKAGES:
+        path, data = run.waveform(f"ring_{leak}.dat", 2)
+        early, late, growth = ring_swings(data[:, 0], data[:, 1], t_inj, name=str(path))
+        label = leak.replace("p", "pa").replace("n", "na")
+        figures[f"early_mv_{label}"] = early * 1e3
+        figures[f"late_mv_{label}"] = late * 1e3
+        figures[f"growth_{label}"] = growth
+    return figures
+
+
+BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "trim": trim, "channel": channel, "startup": startup, "ring": ring}
 
 
 def show(value):
