@@ -6,7 +6,9 @@
 
 * The clock is a digital oscillator: its edges are events of the co-simulation and no
 * analog source, so they add no breakpoints and no short steps to the transient.
-* init_phase 144 degrees puts the first rise at 50 ns, then every 500 ns.
+* With init_phase 144 degrees it is high at the operating point, falls at 300 ns and rises at
+* 550 ns and every 500 ns after: the rises of the analog clock it replaced, less the first one
+* at 50 ns, which fell in the power-up reset of every bench.
 vseq_clock seq_clock_ctl 0 1
 aseq_clock seq_clock_ctl clk_d seq_clock
 .model seq_clock d_osc cntl_array=[0 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=144
