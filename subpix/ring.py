@@ -4,7 +4,6 @@ import numpy as np
 
 from .files import MeasureError
 
-BASELINE = (5e-6, 19e-6)
 # the first and the last millisecond after the pulse, its first 0.2 ms left out
 EARLY = (0.2e-3, 1.2e-3)
 LATE = (2e-3, 3e-3)
