@@ -10,7 +10,7 @@ BENCH_SETTLE_WAIT := 0
 
 all: build
 
-build: cosim layout
+build: cosim layout model flow
 
 gmid:
 	$(PYTHON) scripts/gmid.py
@@ -72,7 +72,8 @@ startup-0na startup-1na: startup-%: build
 	signoff sim signoff/subpix.toml startup --corner $(CORNER) --out $(STARTUP)/run-$* -D startup_leakage=$(subst na,n,$*)
 
 # pulse, loop and start-up benches at the six crossings of supply, temperature and passives;
-# signoff/crossings.toml brings the first two corners and the peaking rows
+# signoff/crossings.toml brings the first two corners, the pulse and loop benches, the peaking rows
+# and the compensation margin at 1 nA
 CROSSING_BENCHES ?= pulse loop startup
 crossings: build $(BUILD)/crossings/crossings.toml
 	signoff sim $(BUILD)/crossings/crossings.toml $(CROSSING_BENCHES) --out $(BUILD)/crossings/run $(if $(JOBS),-j $(JOBS))
@@ -84,12 +85,14 @@ $(BUILD)/crossings/crossings.toml: signoff/crossings.toml FORCE
 	  '[[corner]]' 'name = "slow_cold"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "high"' 'cap = "high"' 'params = {vddd = 1.62}' \
 	  '[[corner]]' 'name = "tt_hot_low_supply"' 'process = "tt"' 'vdd = 1.62' 'temp = 85' 'params = {vddd = 1.62}' \
 	  '[[corner]]' 'name = "tt_cold_high_supply"' 'process = "tt"' 'vdd = 1.98' 'temp = -40' 'params = {vddd = 1.98}' \
-	  '[[bench]]' 'name = "loop"' 'deck = "benches/loop.sp"' \
 	  '[[bench]]' 'name = "startup"' 'command = "python3 -m subpix.startup_bench --leakage 100p"' \
 	  'cell = ["bias", "csa", "shaper", "disc", "trim_dac"]' 'minutes = 60' \
 	  '[[spec]]' 'name = "pm_csa_fine"' 'figure = "loop.pm_fine_deg"' 'min = 55' \
 	  '[[spec]]' 'name = "pm_csa_coarse"' 'figure = "loop.pm_coarse_deg"' 'min = 55' \
 	  '[[spec]]' 'name = "pm_shaper"' 'figure = "loop.pm_shaper_deg"' 'min = 55' \
+	  '[[spec]]' 'name = "pm_krummenacher_fine"' 'figure = "loop.pm_krum_fine_deg"' 'min = 55' \
+	  '[[spec]]' 'name = "pm_krummenacher_coarse"' 'figure = "loop.pm_krum_coarse_deg"' 'min = 55' \
+	  '[[spec]]' 'name = "pm_krummenacher_coarse_1na"' 'figure = "loop.pm_krum_coarse_1na_deg"' 'min = 55' \
 	  '[[spec]]' 'name = "startup"' 'figure = "startup.settle_margin_us"' 'min = 0' > $@
 
 # ring of the leakage compensation: csa_out after one pulse from the operating point at 100 pA,
@@ -102,7 +105,49 @@ $(BUILD)/ring/ring.toml: signoff/subpix.toml FORCE
 	printf '%s\n' 'include = "signoff/subpix.toml"' \
 	  '[[bench]]' 'name = "ring"' 'deck = "benches/ring.sp"' 'post = "python3 -m subpix.post ring"' > $@
 
+# plots of doc/datasheet.md from the run folders of a sign-off run (PLOTS_FROM holds spec/)
+.PHONY: plots
+PLOTS_FROM ?= $(BUILD)/signoff/subpix
+PLOTS_RUN ?= sign-off run in $(PLOTS_FROM)
+
+plots:
+	$(PYTHON) -m subpix.plots --runs $(PLOTS_FROM) --run "$(PLOTS_RUN)" --out doc/plots
+
+# sequencer through the stock OpenROAD flow on sky130hd, product parameters, into build/flow;
+# the flow folder is made afresh when the RTL or a flow file changes
+.PHONY: flow
+FLOW_RESULT := $(BUILD)/flow/results/sky130hd/subpix_seq/base/6_final.odb
+
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): rtl/subpix_seq.sv flow/config.mk flow/subpix_seq.sdc flow/post_cts.tcl flow/run.sh
+	rm -rf $(BUILD)/flow
+	flow/run.sh
+
+# Verilog-A model of the CSA and shaper for ngspice (osdi), and the records made with it.
+# model-linearity runs the model bench at each corner for its parameters, then sweeps the model;
+# a missed row still leaves the parameters, and a crash leaves none, which the sweep reports.
+.PHONY: model model-linearity model-calibration
+MODEL := $(BUILD)/model
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model: $(MODEL)/csa_shaper.osdi
+
+$(MODEL)/csa_shaper.osdi: model/csa_shaper.va
+	mkdir -p $(MODEL)
+	openvaf $< -o $@
+
+model-linearity: build model
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/subpix.toml model --corner $$corner --out $(MODEL)/records/run-$$corner || echo "model bench at $$corner: see above"; \
+	done
+	$(PYTHON) -m subpix.model_bench linearity --out $(MODEL)/records/linearity \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL)/records/run-$(corner)/spec/model/$(corner))
+
+model-calibration:
+	$(PYTHON) -m subpix.model_bench calibration model/calibration_inputs.toml --pixels 10000 --seed 1
+
 clean:
-	rm -rf $(BUILD)/gmid $(COSIM)
+	rm -rf $(BUILD)/gmid $(COSIM) $(BUILD)/flow $(BUILD)/model
 
 FORCE:

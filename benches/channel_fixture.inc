@@ -39,7 +39,13 @@ rnine nine_src nine_reads 100
 vcoarse coarse_src 0 0
 rcoarse coarse_src coarse 100
 
+* peaking select pins through their drivers, at the levels given by long_on and short_on
+vpeak_long peak_long_src 0 {vddd*long_on}
+rpeak_long peak_long_src peak_long 100
+vpeak_short peak_short_src 0 {vddd*short_on}
+rpeak_short peak_short_src peak_short 100
+
 * channel and co-simulated sequencer, in the build without a settle phase
-xch in agnd vth iref coarse cal settle 0 0 trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
 .include ../build/cosim/subpix_seq_model.inc
 .include sequencer_cosim.inc

@@ -8,6 +8,7 @@ Subpix front end: csa and shaper loop gain by double injection
 
 .param vdd=1.8 vddd=1.8
 .param coarse_on = 0
+.param ileak_a = 100p
 .option num_threads=1
 
 * supplies and references
@@ -40,13 +41,13 @@ rsettle settle_src settle 100
 
 * detector and injection capacitor, its source at rest
 cdet in 0 100f
-ileak in 0 100p
+ileak in 0 {ileak_a}
 vinj inj_src 0 0
 .include injection.inc
 
 * channel wired as in the channel cell, with both loops broken
 xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 bias
-xcsa in fb csa_out agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 csa
+xcsa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 csa
 xshaper csa_out shp_out shp_fb agnd ib_shp peak_long peak_short vdd vddd 0 shaper
 xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd 0 disc
 xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd 0 trim_dac
@@ -60,9 +61,10 @@ cw_ped_node ped_node 0 20f
 vbreak_csa in fb dc 0 ac 0
 ibreak_csa 0 in dc 0 ac 0
 vbreak_shp shp_fb shp_out dc 0 ac 0
+vbreak_krum krum_in csa_out dc 0 ac 0
 ibreak_shp 0 shp_fb dc 0 ac 0
 
-.save v(in) v(fb) v(shp_out) v(shp_fb) i(vbreak_csa) i(vbreak_shp)
+.save v(in) v(fb) v(shp_out) v(shp_fb) v(csa_out) v(krum_in) i(vbreak_csa) i(vbreak_shp)
 
 .control
 set num_threads=1
@@ -153,6 +155,41 @@ foreach select 0 1 -1
   wrdata loop_shaper_{$select}.dat gain_db phase
 end
 echo "pm_shaper_deg = $pm_worst"
+
+* leakage compensation, both ranges, at 100 pA and 1 nA; its input is gates alone, so one
+* voltage injection serves
+foreach range 0 1
+  alterparam coarse_on = $range
+  set range_name = fine
+  if $range = 1
+    set range_name = coarse
+  end
+  foreach leak 100p 1n
+    alterparam ileak_a = $leak
+    set leak_name = ""
+    if $leak = 1n
+      set leak_name = _1na
+    end
+    reset
+    alter vbreak_krum acmag=1
+    ac dec 20 10 1meg
+    let t = -v(csa_out) / v(krum_in)
+    let gain_db = db(t)
+    let phase = 180 / pi * cph(t)
+    let fc = -1
+    meas ac fc when gain_db=0 cross=last
+    meas ac ph find phase when gain_db=0 cross=last
+    if fc < 0
+      echo "error: compensation loop gain has no crossover in range $range at $leak"
+      quit 1
+    end
+    let pm = ph + 180
+    let pm = pm - 360 * floor((pm + 180) / 360)
+    echo "compensation crossover in range $range at $leak: $&fc Hz"
+    echo "pm_krum_{$range_name}{$leak_name}_deg = $&pm"
+    wrdata loop_krum_{$range}_{$leak}.dat gain_db phase
+  end
+end
 quit 0
 .endc
 .end

@@ -29,4 +29,10 @@ rnine nine_src nine_reads 100
 vcoarse coarse_src 0 0
 rcoarse coarse_src coarse 100
 
-xch in agnd vth iref coarse cal settle 0 0 trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+* peaking select of this die (long_on, short_on), ramped with vddd
+vpeak_long peak_long_src 0 dc {vddd*long_on} pwl(0 0 {t_supply} {vddd*long_on})
+rpeak_long peak_long_src peak_long 100
+vpeak_short peak_short_src 0 dc {vddd*short_on} pwl(0 0 {t_supply} {vddd*short_on})
+rpeak_short peak_short_src peak_short 100
+
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel

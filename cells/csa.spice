@@ -1,4 +1,4 @@
-.subckt csa in fb csa_out agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss
+.subckt csa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss
 
 * input device and fold
 xin fold in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.5 uA at gm/id 21, cgs near a third of the detector side
@@ -37,11 +37,9 @@ xsfs csa_out nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.
 * Its 6 Ohm series resistance is left out, because its picosecond node stalls the supply ramp.
 xdsf csa_out vdd sky130_fd_pr__diode_pw2nd_05v5 area=159 perim=50.4 rs_int=0
 
-* krummenacher feedback
-xka1 ikrum_half csa_out ka vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pa pair, two in series, narrow and long to keep the tail below fb
-xka2 ka csa_out ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half
-xkb1 fb agnd kb vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns ikrum/2 of discharge into fb
-xkb2 kb agnd ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half
+* krummenacher feedback; the channel ties krum_in to csa_out, and the loop bench breaks it there
+xka ikrum_half krum_in ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pair; a longer or stacked device delays the proportional half at picoamps, l=8 keeps the tail 0.15 V below fb at fast_hot
+xkb fb agnd ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns ikrum/2 of discharge into fb
 xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage compensation, 0 to 2 nA in weak inversion
 xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets how long the start-up takes after settle
 
@@ -55,11 +53,25 @@ xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compen
 * With settle low the switch opens and the tail drops to 120 nA, which stays on, so that kfo
 * sits near ikrum_half and the switch is off by its whole gate overdrive; a floating kfo rises
 * to vdd and the switch then leaks tens of pA into ikrum_half at fast_hot.
-xkfa kfo csa_out ikrum_fast vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit against eight, lvt for tail headroom at slow_cold
+xkfa kfo krum_in ikrum_fast vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit against eight, lvt for tail headroom at slow_cold
 xkfb vdd agnd ikrum_fast vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side, eight units, the balance between 100 pA and 1 nA of compensation
 xkfd kfo kfo vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 $ w/l 840 times xlc, so 2 uA of tail is some nA of compensation, low impedance puts the ikrum_half pole above the loop crossover
 xkfs ikrum_half settle_b kfo vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pass switch, twice the dummy
 xkfx ikrum_half settle_on ikrum_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, takes back the switch charge at release
+
+* Damping of the compensation loop with settle low. kfo follows krum_in inverted at about unit
+* gain, so this capacitor adds to ikrum_half a step proportional to csa_out, and the compensation
+* device turns it into a current that grows with the leakage as its transconductance does. Without
+* it the loop's damping falls as the square root of the leakage.
+xcd kfo ikrum_half sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF; 4 fF left 53 deg at 1 nA at ss, -40 C, 1.62 V with low R and C
+
+* The coarse range's ten times larger Cf needs about five times the damping. The extra capacitor
+* keeps one plate on ikrum_half and switches the other, so that no switch junction leaks into
+* that node: to kfo in the coarse range, to vdd in the fine range, where it adds to Cg.
+xcd2 kcd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 16 fF, coarse-range margin of 58 deg or more
+xcdn kcd range kfo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, kfo swings by millivolts at kilohertz
+xcdp kcd range_b kfo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, kfo is near 0.8 V at slow_cold
+xcdf kcd range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the plate at vdd in the fine range
 
 * settle drivers on vddd
 xsd1n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter

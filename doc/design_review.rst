@@ -3,11 +3,13 @@ Design review
 
 The channel plan was reviewed before design work (rows 1 to 8), and the first cut was then
 simulated from a supply ramp, at the crossings of the specification's ranges and at single
-corners, which found rows 9 to 19; the start-up runs at 0 and 1 nA found rows 20 and 21. Row P1 is a case found by a second reading of the plan and
-the specification. Each finding was fixed in the plan, or in the design where the plan was
-silent, except row 21, which is open. No limit of the specification was eased. The last column names the bench, test or run
-that covers the finding in this project; a cover that is not built yet, or a figure still
-missed, is listed in signoff/pending.
+corners, which found rows 9 to 19. The start-up runs at 0 and 1 nA found rows 20 and 21, the
+model's calibration record row 22, and the redesign of the leakage compensation row 23. Row P1
+is a case found by a second reading of the plan and the specification. Each finding was fixed
+in the plan, or in the design where the plan was silent, except row 22, which the product's
+nine reads answer. No limit of the specification was eased. The last column names the bench,
+test or run that covers the finding in this project; a cover that is not built yet, or a
+figure still missed, is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +38,8 @@ missed, is listed in signoff/pending.
      - power-up reset waits a long count that covers the settle measured from a supply ramp at
        the worst corner (see rows 9 to 12); a start pulse recalibrates after 8 us, when the analog
        is settled
-     - row startup (command bench startup, every corner); both waits in rtl/subpix_seq.sv; the
-       sequencer bench that checks both waits is listed in signoff/pending
+     - row startup (command bench startup, every corner); both waits in rtl/subpix_seq.sv, checked
+       at the product and at short counts by the sequencer bench (row sequencer_bench)
    * - 3
      - tau = 1.0 us leaves no room at slow_cold: 1.39 to 1.42 us peaking even with an ideal CSA
      - serious
@@ -50,7 +52,8 @@ missed, is listed in signoff/pending.
      - a half unit joins the pedestal side only while cal = 1, so the result lies within
        +-0.5 LSB once it is removed
      - trim bench (residual rows over 40 samples); the half unit is printed by benches/disc.sp as
-       half_unit_mv; the sequencer bench with expected codes is listed in signoff/pending
+       half_unit_mv; the sequencer bench checks the final code against the expected one over a
+       sweep of offsets (row sequencer_bench)
    * - 5
      - trim DAC current under-counted (47 always-on units are 1.88 uA, not 1.5 uA)
      - moderate
@@ -150,8 +153,8 @@ missed, is listed in signoff/pending.
      - serious
      - the bench build has no settle phase; the channel and trim benches fail when settle is high
        at the first decision
-     - channel and trim benches (settle_at_first_decision_v); the sequencer bench is listed in
-       signoff/pending
+     - channel and trim benches (settle_at_first_decision_v); the sequencer bench checks settle
+       in each build, the bench build of the Makefile among them (row sequencer_bench)
    * - 19
      - the start-up figure could pass a dead or railed CSA
      - moderate
@@ -172,11 +175,28 @@ missed, is listed in signoff/pending.
        some 0.75 ms period); enc_1na is a .noise figure about an operating point that does not
        hold
      - serious
-     - open: Cg 2 pF, Ikrum doubled or four times, and both together were tried in scratch
-       transients, and none is stable at 2 nA
-     - make ring (benches/ring.sp, csa_out after one pulse at 100 pA to 2 nA); listed in
-       signoff/pending (leakage_stability, startup_1na);
+     - a loop-gain run broken at the pair's gates found the cause: the damping falls as the
+       square root of the leakage, and the stacked 15 um pair delayed the proportional current.
+       The pair is one 8 um device a side, and a 4 fF capacitor from the fast pair's diode node
+       (kfo, inverted csa_out) to ikrum_half adds a proportional drive that grows with the
+       leakage; 16 fF more are switched in for the coarse range
+     - rows pm_krummenacher_fine, _coarse, _fine_1na and _coarse_1na (loop bench, broken at the
+       CSA's krum_in pin, every corner); make ring; make startup-1na;
        doc/failures/frontend-krummenacher-oscillation.md
+   * - 22
+     - with the read noise of the noise bench (ENC about 61 e- rms), one read a decision leaves
+       about 20% of pixels outside +-60 e- after trim, and nine reads about 1% (model, 10,000
+       pixels a corner); the residual rows are judged on transients, whose devices are silent
+     - serious for one read, moderate for nine
+     - none in the circuit: the product uses nine reads, as the specification sets, and the
+       noise-limited nine-read residual is reported; one read stays a mode for test
+     - make model-calibration (doc/model.md); row residual_nine_read_noise (noise bench)
+   * - 23
+     - the coarse range needs about five times the fine range's damping, and a switch on
+       ikrum_half would leak tens of pA into it at fast_hot, as the fast start's switch did
+     - serious
+     - the extra 16 fF keeps one plate on ikrum_half and switches the other between kfo and vdd
+     - rows pm_krummenacher_coarse and _coarse_1na (loop bench, every corner); make ring
    * - P1
      - a start pulse during the power-up wait: if start may cut the long wait short (as the
        benches would like), a host that pulses start 10 us after releasing rst_n calibrates
@@ -185,5 +205,5 @@ missed, is listed in signoff/pending.
      - start is ignored during the power-up wait and during a search; the long count is a
        parameter that the co-simulation build for the benches overrides (80 cycles), because
        the benches start from the operating point
-     - rtl/subpix_seq.sv; the bench build in the Makefile (cosim); the sequencer bench case with
-       an early start at the product count is listed in signoff/pending
+     - rtl/subpix_seq.sv; the bench build in the Makefile (cosim); the sequencer bench's early
+       start pulses at the product count (row sequencer_bench)

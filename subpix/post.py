@@ -11,6 +11,7 @@ from .counting import count_windows
 from .files import MeasureError, key, read_keys, read_wrdata
 from .linearity import inl_percent
 from .noise import MAJORITY_OF_NINE, enc_electrons
+from .peaking import peaking_select, pins_select, production_settings
 from .pulse import pulse_peak
 from .ring import ring as ring_swings
 from .startup import MIN_SHAPER_GAIN, first_rise, settle_margin, step_gain
@@ -208,6 +209,39 @@ def startup(run):
     }
 
 
+def production_test(run):
+    """The select that the production test run picked for this die, checked against its own record."""
+    path = run.folder / "peaking.txt"
+    t0 = run.key("peaking.txt", "test_t0")
+    test_peak = peak(run, "peaking_test.dat", t0)[1] - t0
+    deck_peak = run.positive_key("peaking.txt", "test_tpeak_s")
+    if abs(deck_peak - test_peak) > SELECT_TOLERANCE:
+        raise MeasureError(f"{path}: the deck read the test pulse peaking at {deck_peak * 1e6:.4g} us, "
+                           f"peaking_test.dat peaks at {test_peak * 1e6:.4g} us")
+    select = run.key("peaking.txt", "select")
+    if select not in PEAKING_SELECTS:
+        raise MeasureError(f"{path}: select = {select:g} is none of {PEAKING_SELECTS}")
+    settings = production_settings()
+    expected = peaking_select(deck_peak, settings["long_below"], settings["short_above"])
+    if select != expected:
+        raise MeasureError(f"{path}: select = {select:g}, but a test pulse peaking at {deck_peak * 1e6:.4g} us "
+                           f"gives {expected}")
+    return {"tpeak_test_us": test_peak * 1e6, "peaking_select": int(select)}
+
+
+def select_pins(run, file, select, vddd_file=None):
+    """The bench must have run with its pins at the select that the production test picked."""
+    threshold = run.positive_key(vddd_file or file, "vddd_v") / 2
+    long_v, short_v = run.key(file, "peak_long_v"), run.key(file, "peak_short_v")
+    try:
+        pins = pins_select(long_v, short_v, threshold)
+    except MeasureError as error:
+        raise MeasureError(f"{run.folder / file}: {error}") from None
+    if pins != select:
+        raise MeasureError(f"{run.folder / file}: the select pins give {pins} (peak_long {long_v:.3g} V, "
+                           f"peak_short {short_v:.3g} V), the production test picked {select}")
+
+
 RING_LEAKAGES = ("100p", "300p", "500p", "1n", "2n")
 
 
@@ -225,7 +259,8 @@ def ring(run):
     return figures
 
 
-BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "trim": trim, "channel": channel, "startup": startup, "ring": ring}
+BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "trim": trim, "channel": channel, "startup": startup,
+           "ring": ring, "peaking": production_test}
 
 
 def show(value):

@@ -4,12 +4,12 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 
+from . import peaking
 from .files import MeasureError
-from .post import Run, show, startup
+from .peaking import SPICEINIT, TEST_FINISHED, pin_levels, write_test_deck
+from .post import Run, production_test, select_pins, show, startup
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "startup_fixture.inc"
@@ -18,6 +18,7 @@ SEQUENCER_MODEL = ROOT / "build" / "cosim" / "subpix_seq_product_model.inc"
 SEQUENCER = ROOT / "benches" / "sequencer_cosim.inc"
 SEQUENCER_RTL = ROOT / "rtl" / "subpix_seq.sv"
 
+T_SUPPLY = "10u"
 T_RELEASE = 20e-6
 T_SCALE = 1.5e-6
 CLOCK_PERIOD = 500e-9
@@ -30,16 +31,6 @@ DEFAULT_LEAKAGE = "100p"
 SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 LEAKAGE = re.compile(r"^(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnu]?)$", re.IGNORECASE)
 
-# the kit's usual ngspice settings, as sign-off gives its own decks
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-# the stop at T_SCALE prints "tran simulation interrupted", which is expected
-LOG_FAULTS = re.compile(r"\berror\b|mismatched|timestep too small|transient op|aborted|can ?not be reused", re.IGNORECASE)
 FINISHED = "startup deck finished"
 
 COMMON = """.include {header}
@@ -49,9 +40,12 @@ COMMON = """.include {header}
 .param agnd_v = 0.6
 .param vth_v = 0.56
 .param ileak_a = {leakage}
-.param t_supply = 10u
+.param t_supply = {t_supply}
 .param t_release = {t_release}
 .param t_gain = {t_gain}
+
+* peaking select that the production test picked for this die
+.param long_on = {long_on} short_on = {short_on}
 
 .include {fixture}
 .option method=gear reltol=1e-4 num_threads=1
@@ -91,7 +85,7 @@ TRAN_DECK = """Subpix start-up from a supply ramp with the product sequencer
 .include {sequencer_model}
 .include {sequencer}
 
-.save v(xch.csa_out) v(xch.shp_out) v(settle) v(trim3) v(done) i(vcms)
+.save v(xch.csa_out) v(xch.shp_out) v(settle) v(trim3) v(done) i(vcms) v(peak_long) v(peak_short)
 
 .control
 set num_threads=1
@@ -111,8 +105,12 @@ let cinj_ff = cinj * 1e15
 alter einj gain = $&dv_gain
 resume
 
+meas tran peak_long_v avg v(peak_long) from={t_supply} to={t_stop}
+meas tran peak_short_v avg v(peak_short) from={t_supply} to={t_stop}
 wrdata startup.dat v(xch.csa_out) v(xch.shp_out) v(settle) v(trim3) v(done)
 echo "gain_t0 = {t_gain}" > startup.txt
+echo "peak_long_v = $&peak_long_v" >> startup.txt
+echo "peak_short_v = $&peak_short_v" >> startup.txt
 echo "gain_q_e = {charge}" >> startup.txt
 echo "cinj_ff = $&cinj_ff" >> startup.txt
 echo "{finished}"
@@ -144,43 +142,31 @@ def gain_time(cycles):
     return round(T_RELEASE + cycles * CLOCK_PERIOD + SEARCH_ALLOWANCE, 9)
 
 
-def write_decks(folder, header, netlist, leakage, t_gain):
+def write_decks(folder, header, netlist, leakage, t_gain, select):
     """Both decks hold the same circuit: the fixture with the channel at the header's corner."""
-    common = COMMON.format(header=header, netlist=netlist, channel=CHANNEL, leakage=leakage,
-                           t_release=f"{T_RELEASE:g}", t_gain=f"{t_gain:g}", fixture=FIXTURE)
+    if not FIXTURE.is_file():
+        raise MeasureError(f"{FIXTURE}: no such file")
+    long_on, short_on = pin_levels(select)
+    t_stop = f"{t_gain + PULSE_RECORD:g}"
+    common = COMMON.format(header=header, netlist=netlist, channel=CHANNEL, leakage=leakage, t_supply=T_SUPPLY,
+                           t_release=f"{T_RELEASE:g}", t_gain=f"{t_gain:g}", long_on=long_on, short_on=short_on,
+                           fixture=FIXTURE)
     op_deck = folder / "startup_op.sp"
     tran_deck = folder / "startup_tran.sp"
     op_deck.write_text(OP_DECK.format(common=common, finished=FINISHED))
     tran_deck.write_text(TRAN_DECK.format(common=common, sequencer_model=SEQUENCER_MODEL, sequencer=SEQUENCER, t_scale=f"{T_SCALE:g}",
-                                          t_stop=f"{t_gain + PULSE_RECORD:g}", max_step=f"{CLOCK_PERIOD:g}",
+                                          t_stop=t_stop, t_supply=T_SUPPLY, max_step=f"{CLOCK_PERIOD:g}",
                                           charge=GAIN_CHARGE_E, t_gain=f"{t_gain:g}", finished=FINISHED))
     (folder / ".spiceinit").write_text(SPICEINIT)
     return op_deck, tran_deck
 
 
 def check_log(path):
-    """A log counts only if ngspice reached the deck's last line and reported no fault on the way."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines, start=1):
-        if LOG_FAULTS.search(line):
-            raise MeasureError(f"{path}: line {number}: {line.strip()}")
-    if not any(line.strip() == FINISHED for line in lines):
-        raise MeasureError(f"{path}: ngspice stopped before the end of the deck (no '{FINISHED}')")
+    peaking.check_log(path, FINISHED)
 
 
 def simulate(deck):
-    log = deck.with_suffix(".log")
-    started = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    print(f"{deck.name}: {time.monotonic() - started:.0f} s, log {log}", file=sys.stderr)
-    check_log(log)
-    if result.returncode != 0:
-        raise MeasureError(f"{log}: ngspice exited with {result.returncode}")
+    peaking.simulate(deck, FINISHED)
 
 
 def main(argv=None):
@@ -206,12 +192,21 @@ def main(argv=None):
         for path in (header, netlist, FIXTURE, CHANNEL, SEQUENCER_MODEL, SEQUENCER):
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file" + (" (make cosim writes it)" if path == SEQUENCER_MODEL else ""))
-        op_deck, tran_deck = write_decks(folder, header, netlist, args.leakage, gain_time(long_count()))
+        t_gain = gain_time(long_count())
+
+        # production test in its own process, because the sequencer can run only once in one
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        peaking.simulate(write_test_deck(folder, header, netlist), TEST_FINISHED)
+        run = Run(folder)
+        test = production_test(run)
+        op_deck, tran_deck = write_decks(folder, header, netlist, args.leakage, t_gain, test["peaking_select"])
 
         # the operating point is quick, so a circuit without one stops before the long transient
         simulate(op_deck)
         simulate(tran_deck)
-        figures = startup(Run(folder))
+        figures = startup(run)
+        select_pins(run, "startup.txt", test["peaking_select"], vddd_file="startup_op.txt")
+        figures.update(test)
     except MeasureError as error:
         print(f"{name}: error: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ import pytest
 from subpix.files import MeasureError, read_wrdata
 from subpix.startup import last_outside, settle_margin, step_gain
 from subpix.startup_bench import FINISHED, check_log, gain_time, leakage_amperes, long_count, write_decks
+from test_peaking import record_folder
 from waveforms import write_keys, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -96,7 +97,8 @@ def test_last_outside_inside_throughout():
 def startup_folder(folder, **options):
     csa, shp, settle, trim3, done = record(**options)
     write_wrdata(folder / "startup.dat", ["time", "csa", "shp", "settle", "trim3", "done"], TIME, csa, shp, settle, trim3, done)
-    write_keys(folder / "startup.txt", gain_t0=T_GAIN, gain_q_e=1000, cinj_ff=10.04)
+    write_keys(folder / "startup.txt", gain_t0=T_GAIN, gain_q_e=1000, cinj_ff=10.04, peak_long_v=0.0, peak_short_v=0.0)
+    record_folder(folder, 1.1e-6, select=0)
     write_keys(folder / "startup_op.txt", csa_settled_v=CSA_LEVEL, shp_settled_v=SHP_LEVEL, settle_v=0.0, vddd_v=1.8)
     return folder
 
@@ -207,12 +209,14 @@ def test_leakage_refused(text):
 
 def test_decks_hold_one_circuit(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    op_deck, tran_deck = write_decks(tmp_path, header, netlist, "1n", 4.3e-3)
+    op_deck, tran_deck = write_decks(tmp_path, header, netlist, "1n", 4.3e-3, -1)
     op, tran = op_deck.read_text(), tran_deck.read_text()
     common = op[op.index(".include"):op.index(".option")]
     assert common in tran
-    for line in (f".include {header}", f".include {netlist}", ".param ileak_a = 1n", "startup_fixture.inc", "channel.spice"):
+    for line in (f".include {header}", f".include {netlist}", ".param ileak_a = 1n", f".include {ROOT / 'benches' / 'startup_fixture.inc'}",
+                 "channel.spice", ".param long_on = 0 short_on = 1"):
         assert line in common
+    assert "settle peak_long peak_short trim4" in FIXTURE_TEXT and "vpeak_short peak_short_src 0 dc {vddd*short_on}" in FIXTURE_TEXT
     assert "d_cosim" not in op and "seq_cosim" not in op
     for node in ("done", "cal", "settle", "trim4", "trim3", "trim2", "trim1", "trim0"):
         assert f"v{node} {node} 0 0" in op
@@ -238,12 +242,14 @@ def test_long_count_missing(tmp_path):
 
 
 def bench(tmp_path, fake_log, outputs=None, **environment):
-    """Runs the command with an ngspice that prints fake_log and copies outputs into the run folder."""
+    """Runs the command with an ngspice that copies outputs into the run folder and prints, for the
+    production test, its case log, then fake_log for every deck after it."""
     binary = tmp_path / "bin"
     binary.mkdir()
     ngspice = binary / "ngspice"
     copy = f"cp {outputs}/* .\n" if outputs else ""
-    ngspice.write_text(f"#!/bin/sh\n{copy}cat '{fake_log}'\n")
+    test_case = CASES / "peaking_test.log"
+    ngspice.write_text(f"#!/bin/sh\n{copy}if [ \"$2\" = peaking_test.sp ]; then cat '{test_case}'; else cat '{fake_log}'; fi\n")
     ngspice.chmod(0o755)
     folder = tmp_path / "run"
     folder.mkdir()
@@ -257,7 +263,8 @@ def bench(tmp_path, fake_log, outputs=None, **environment):
 
 
 def test_bench_stops_on_a_garbled_operating_point(tmp_path):
-    folder, result = bench(tmp_path, CASES / "startup_op_garbled.log")
+    (tmp_path / "outputs").mkdir()
+    folder, result = bench(tmp_path, CASES / "startup_op_garbled.log", record_folder(tmp_path / "outputs"))
     assert result.returncode == 1
     assert "startup_op.log" in result.stderr and "stopped before the end" in result.stderr
     assert "settle_margin_us" not in result.stdout

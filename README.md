@@ -49,11 +49,11 @@ bash .ci/run          # installs packages, builds, runs the tests and the whole 
 make channel          # main job: the whole channel with the co-simulated sequencer at tt
 ```
 
-`make test` runs the unit tests of the measurement code (pytest). `make startup` runs the start-up bench (supply ramp, product sequencer, 100 pA) at CORNER (tt by default), and `make startup-0na` and `make startup-1na` at those leakages. `make crossings` runs the pulse, loop and start-up benches at the six crossings of the specification's ranges. `make ring` runs benches/ring.sp at CORNER: csa_out after one pulse from the operating point at 100 pA to 2 nA of leakage. `make layout` draws the discriminator and trim DAC into build/layout, and `make layout-png` redraws their pictures in doc/. `make gmid` builds the gm/ID tables that the sizing comments quote.
+`make test` runs the unit tests of the measurement code (pytest). `make build` compiles the sequencer for the co-simulation, draws the discriminator and trim DAC, compiles the Verilog-A model with OpenVAF (`make model`) and takes the sequencer through the sky130hd OpenROAD flow into build/flow (`make flow`). `make startup` runs the start-up bench (supply ramp, product sequencer, 100 pA) at CORNER (tt by default), and `make startup-0na` and `make startup-1na` at those leakages. `make crossings` runs the pulse, loop and start-up benches at the six crossings of the specification's ranges. `make ring` runs benches/ring.sp at CORNER: csa_out after one pulse from the operating point at 100 pA to 2 nA of leakage. `make model-linearity` and `make model-calibration` make the model's records (doc/model.md). `make plots` redraws the datasheet's plots from a sign-off run folder, and `python3 -m subpix.datasheet` its tables (doc/datasheet.md). `make layout` draws the discriminator and trim DAC into build/layout, and `make layout-png` redraws their pictures in doc/. `make gmid` builds the gm/ID tables that the sizing comments quote.
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine (`signoff help`). It runs the benches of signoff/subpix.toml at the three corners and with mismatch samples, and holds each figure to the specification's limits, which signoff/subpix.limits.toml keeps as an equal copy of the locked file. signoff/disc.toml and signoff/trim_dac.toml check the drawn blocks (DRC, LVS, extraction and one row each), and signoff/crossings.toml holds the peaking rows at the two crossings that the peaking select mends. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command of the machine (`signoff help`). It runs the benches of signoff/subpix.toml at the three corners and with mismatch samples, and holds each figure to the specification's limits, which signoff/subpix.limits.toml keeps as an equal copy of the locked file. signoff/disc.toml and signoff/trim_dac.toml check the drawn blocks (DRC, LVS, extraction and one row each), and signoff/crossings.toml holds the rows at the two crossings where a design was mended (peaking time, and the leakage compensation margin at 1 nA). Beside the specification's rows, signoff/subpix.toml holds the leakage compensation's phase margin in both ranges at 100 pA and 1 nA to 55 degrees, and reports the sequencer's power from the flow. Its planted faults are a shaper capacitor drawn too long (peaking), a shaper output sink drawn too narrow (model), and a stuck trim bit in the RTL (sequencer bench); the layout fault (a via spacing in the DAC) is planted through signoff/trim_dac.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -62,8 +62,11 @@ The project needs the `signoff` command of the machine (`signoff help`). It runs
 | cells/ | one subcircuit a file: bias, csa, shaper, disc, trim_dac, and channel.spice wiring them |
 | benches/ | ngspice decks: noise, loop, pulse, linearity, trim, channel, ring, the block benches disc.sp and dac.sp, and the fixtures they share (injection.inc, channel_fixture.inc, startup_fixture.inc, peaking_test.inc, and sequencer_cosim.inc with the sequencer's digital clock) |
 | rtl/ | subpix_seq.sv and its d_cosim wrapper |
-| subpix/ | the measurements that benches run as post scripts, and the start-up command bench |
+| verif/ | the sequencer's self-checking testbench and its reset test (Icarus) |
+| flow/ | the script, configuration and constraints that take the sequencer through the OpenROAD flow |
+| model/ | the Verilog-A model of the CSA and shaper, and the calibration record's inputs |
+| subpix/ | the measurements that benches run as post scripts, and the command benches (start-up, model, sequencer, reset, flow), the datasheet generator and the plots |
 | layout/ | draw.py, the gdstk script that draws the discriminator and trim DAC, and png.py for their pictures |
-| tests/ | pytest tests of the measurements; tests/cases holds the inputs written here |
-| doc/ | design_review.rst, startup.md, crossings.md, the layout pictures, and doc/failures with a note for each design failure met |
+| tests/ | pytest tests of the measurements; tests/cases holds the inputs written here, tests/faults the planted faults |
+| doc/ | datasheet.md and its plots, model.md, design_review.rst, startup.md, crossings.md, the layout pictures, and doc/failures with a note for each design failure met |
 | scripts/ | gmid.py |

@@ -53,6 +53,21 @@ Schematic runs of the start-up bench (100 pA, product sequencer, supply ramp) by
 
 The first trim decision comes at 4,533.1 us in every run, so the row startup (at least 0) holds at all six crossings. The smallest margin is 417 us, at ss_cold_low_rc, where csa_out came into its band last (4,115.6 us); its cause was not analysed.
 
+## Leakage compensation and start-up after the Krummenacher fix
+
+The compensation loop was redesigned after the runs above (doc/failures/frontend-krummenacher-oscillation.md). The loop bench was then run at the six crossings with `signoff sim build/crossings/crossings.toml loop --corner ... -j 6` (schematic bias, CSA and shaper, extracted discriminator and DAC, damping capacitor of 6 fF), and its four compensation margins (degrees) are:
+
+| crossing | fine, 100 pA | fine, 1 nA | coarse, 100 pA | coarse, 1 nA |
+|---|---|---|---|---|
+| ff_hot_high_rc | 73.5 | 68.8 | 62.1 | 74.7 |
+| ss_cold_low_rc | 62.1 | 59.6 | 62.1 | 78.5 |
+| ff_hot_low_supply | 69.4 | 62.6 | 60.6 | 72.0 |
+| slow_cold | 68.3 | 68.0 | 63.7 | 80.7 |
+| tt_hot_low_supply | 70.2 | 64.9 | 60.5 | 73.9 |
+| tt_cold_high_supply | 67.4 | 64.1 | 63.0 | 77.6 |
+
+With the first value of the damping capacitor, 4 fF, the fine range at 1 nA had 53.4 degrees at ss_cold_low_rc, below the 55 of rows pm_krummenacher_*, which is why it is 6 fF. The start-up bench at the six crossings (`make crossings CROSSING_BENCHES="loop startup" JOBS=3`, 4 fF) met the row startup at all six, from 456.0 us (ff_hot_high_rc) to 1,373.3 us (ss_cold_low_rc).
+
 ## Where the spread comes from
 
 Single-corner pulse runs of the first cut give these shares of the peaking spread.

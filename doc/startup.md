@@ -31,7 +31,7 @@ The clock is 2 MHz. A start pulse counts only in idle, where it starts the short
 
 ## Start-up bench
 
-The start-up bench is the command bench startup of signoff/subpix.toml (subpix/startup_bench.py), listed first among the benches so that a whole run starts it first. It runs once a corner and writes two decks into its run folder. Both include the corner header and the five cells that sign-off gives (the schematic bias, CSA and shaper, the extracted discriminator and trim DAC), cells/channel.spice and benches/startup_fixture.inc, so both hold the same circuit. The fixture ramps vdd, vddd, agnd, vth, iref and the detector leakage from zero in 10 us and releases reset at 20 us, and every ramped source carries its final value as its DC value.
+The start-up bench is the command bench startup of signoff/subpix.toml (subpix/startup_bench.py), listed first among the benches so that a whole run starts it first. It runs once a corner. It first runs the production test of the peaking select in its own ngspice process (subpix/peaking.py) and then writes two decks into its run folder, with the select that the test chose on the pins peak_long and peak_short. Both include the corner header and the five cells that sign-off gives (the schematic bias, CSA and shaper, the extracted discriminator and trim DAC), cells/channel.spice and benches/startup_fixture.inc, so both hold the same circuit. The fixture ramps vdd, vddd, agnd, vth, iref and the detector leakage from zero in 10 us and releases reset at 20 us, and every ramped source carries its final value as its DC value.
 
 | deck | analysis | sequencer outputs | writes |
 |---|---|---|---|
@@ -75,9 +75,14 @@ All figures are from the schematic CSA, bias and shaper, with the discriminator 
 | CI on a clean clone of commit fcd66e2 (`bash .ci/run`), analog clock, fast start with the 120 nA tail | tt, slow_cold, fast_hot | row startup met at all three (SIGNOFF FAIL of that run came from a planted patch that no longer applied) |
 | `make startup` (tt), with the digital clock, fast start with the 120 nA tail | tt | 1,631.05 us, first decision 4,533.1 us, last outside 2,902 us; 69.7 s wall (`time make startup`) |
 | `make startup-0na` and `make startup-1na` (tt), fast start with the 120 nA tail | tt | 0 nA: -53.64 us as printed, csa_out never back in its band. 1 nA: no answer to the gain pulse, csa_out railed high through the settle phase and at 0 V after release (doc/failures/startup-fast-start-range.md) |
-| `signoff sim signoff/subpix.toml startup --corner C --out build/scr/v3-C-100p` for C = tt, slow_cold, fast_hot, this design (2 uA tail while settle is high, pair of one lvt unit against eight) | tt, slow_cold, fast_hot | 1,613.2, 1,110.6 and 1,523.8 us; last outside 2,919.9, 3,422.5 and 3,009.3 us; shp_out gain 76.91, 60.97 and 97.79 uV/e-, csa_out gain 32.09, 25.25 and 41.17 uV/e- |
-| `make startup-0na`, this design | tt | -53.64 us as printed (a miss). csa_out is still 46.3 mV (1,430 e- at 32.09 uV/e-) below its settled level at the first decision and 0.8 e- on shp_out; it creeps back with a time constant of 2.5 to 2.8 ms (fitted between 2.5 and 4.5 ms), because at zero leakage only Ikrum/2 moves ikrum_half. Not mended; signoff/pending |
-| `make startup-1na`, this design | tt | fails: no answer to the gain pulse, csa_out at 1.162 V before it. The fast start holds csa_out 91 mV above its level within 0.1 ms, but after release csa_out oscillates between 0.03 and 1.17 V, because the Krummenacher loop itself is unstable from about 500 pA (doc/failures/frontend-krummenacher-oscillation.md). Not mended; signoff/pending |
-| `make crossings CROSSING_BENCHES=startup JOBS=6`, this design | the six crossings | met at all six, 417.5 to 1,582.3 us (doc/crossings.md) |
+| `signoff sim signoff/subpix.toml startup --corner C --out build/scr/v3-C-100p` for C = tt, slow_cold, fast_hot, design of commit 3766325 (2 uA tail while settle is high, pair of one lvt unit against eight, stacked Krummenacher pair) | tt, slow_cold, fast_hot | 1,613.2, 1,110.6 and 1,523.8 us; last outside 2,919.9, 3,422.5 and 3,009.3 us; shp_out gain 76.91, 60.97 and 97.79 uV/e-, csa_out gain 32.09, 25.25 and 41.17 uV/e- |
+| `make startup-0na`, design of commit 3766325 | tt | -53.64 us as printed (a miss). csa_out is still 46.3 mV (1,430 e- at 32.09 uV/e-) below its settled level at the first decision and 0.8 e- on shp_out; it creeps back with a time constant of 2.5 to 2.8 ms (fitted between 2.5 and 4.5 ms), because at zero leakage only Ikrum/2 moves ikrum_half. Not mended; signoff/pending |
+| `make startup-1na`, design of commit 3766325 | tt | fails: no answer to the gain pulse, csa_out at 1.162 V before it. The fast start holds csa_out 91 mV above its level within 0.1 ms, but after release csa_out oscillates between 0.03 and 1.17 V, because the Krummenacher loop itself is unstable from about 500 pA (doc/failures/frontend-krummenacher-oscillation.md). Not mended; signoff/pending |
+| `make crossings CROSSING_BENCHES=startup JOBS=6`, design of commit 3766325 | the six crossings | met at all six, 417.5 to 1,582.3 us (doc/crossings.md) |
+| `make startup-1na`, Krummenacher pair of one 8 um device a side with the 4 fF damping capacitor | tt | met, 2,012.4 us; last outside 2,520.7 us |
+| `make startup-0na`, the same design | tt, slow_cold, fast_hot | -53.64, -53.52 and -53.71 us as printed (misses); csa_out outside its band up to the end of the window at each |
+| `make crossings CROSSING_BENCHES="loop startup" JOBS=3`, the same design | the six crossings | startup met at all six, 456.0 (ff, 85 C, 1.98 V, high R and C) to 1,373.3 us (ss, -40 C, 1.62 V, low R and C); slow_cold 642.8 us |
+| `make startup-1na`, this design (damping capacitor 6 fF) | tt | met, 1,659.9 us |
+| `make startup-0na`, this design | tt | -53.64 us as printed (a miss). csa_out is 56.6 mV (1,760 e-) below its settled level at the first decision and 0.064 mV (0.8 e-) on shp_out; its deficit falls from 104 mV at 2.5 ms to 71 mV at 3.5 ms and 57 mV at 4.5 ms. Listed in signoff/pending |
 
-The misses at 0 and 1 nA are listed in signoff/pending with these figures. The bench's time at its slowest corner in CI is given in the README with the CI run.
+The miss at 0 nA is listed in signoff/pending with these figures. The bench's time at its slowest corner in CI is given in the README with the CI run.

@@ -1,26 +1,36 @@
-# Leakage compensation oscillates at 500 pA and above
+# Leakage compensation oscillated at 500 pA and above
 
 ## Seen
-After the fast start was widened to 1 nA, `make startup-1na` (tt) still gave no answer to the gain pulse: after release csa_out swung between about 0.03 and 1.17 V with a period near 0.75 ms and a growing amplitude. A scratch transient of the same circuit from its operating point (supplies held, settle low, no ramp) with one 1,000 e- pulse at 0.2 ms gave the same growing oscillation at 1 nA and 2 nA, a slowly growing one at 500 pA, and a ringing that decays at 300 pA. The design before the fast start (commit 28e8a74) behaves the same at 1 nA, so the fault is older than the fast start. The noise bench, whose enc_1na figure comes from a .noise analysis about the operating point, cannot see it.
+After the fast start was widened to 1 nA, `make startup-1na` (tt) still gave no answer to the gain pulse: after release csa_out swung between about 0.03 and 1.17 V with a period near 0.75 ms and a growing amplitude. A scratch transient of the same circuit from its operating point (supplies held, settle low, no ramp) with one 1,000 e- pulse gave the same growing oscillation at 1 nA and 2 nA, a slowly growing one at 500 pA, and a ringing that decays at 300 pA. The design before the fast start (commit 28e8a74) behaves the same at 1 nA. The noise bench, whose enc_1na figure comes from a .noise analysis about the operating point, cannot see it.
 
-`make ring CORNER=...` (benches/ring.sp, schematic CSA, bias and shaper, extracted discriminator and DAC) repeats that test at 100 pA, 300 pA, 500 pA, 1 nA and 2 nA, each from its own operating point, and prints the peak-to-peak of csa_out 0.2 to 1.2 ms and 2 to 3 ms after the pulse and their ratio (above 1: a growing oscillation; 2 nA reaches the rails, which caps its ratio):
+`make ring CORNER=...` (benches/ring.sp) repeats that test at 100 pA, 300 pA, 500 pA, 1 nA and 2 nA, each from its own operating point, and prints the ratio of the peak-to-peak of csa_out 2 to 3 ms after the pulse to that 0.2 to 1.2 ms after it (above 1: a growing oscillation; 2 nA reached the rails, which caps its ratio). For the design of commit 5c8a51d:
 
 | leakage | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | 100 pA | 0.0009 | 0.019 | 0.0007 |
 | 300 pA | 0.12 | 0.70 | 0.00006 |
 | 500 pA | 1.51 | 1.85 | 0.021 |
-| 1 nA | 2.51 (411 to 1,034 mV) | 1.66 | 3.43 |
+| 1 nA | 2.51 | 1.66 | 3.43 |
 | 2 nA | 1.21 (rails) | 1.45 | 1.00 (rails) |
 
 ## Cause
-The Krummenacher feedback is a proportional path (the pair's Ikrum/2 into the CSA input) and an integrating path (the pair's other half into Cg, whose voltage sets the compensation device). The integrating path's gain grows with the leakage, because the compensation device's transconductance is (Ileak + Ikrum/2)/nUt, while the proportional path stays at Ikrum/4nUt; the damping falls as 1/sqrt(Ileak). A two-pole estimate gives a damping of about 0.28 at 1 nA with Cg = 1 pF, Cf = 5 fF and Ikrum = 7 pA, and the simulated loop is worse than that, so some further lag acts near the loop's natural frequency (about 1.3 kHz). A likely source, not yet confirmed by simulation, is the common source node of the pair: at 7 pA its conductance is about 0.2 nS, so a few fF put its pole near 1e4 rad/s, where it delays the proportional half against the integrating half. Lowering Cg from 1.9 to 1 pF, done to speed the start-up at 100 pA, took damping away.
+The compensation is a PI loop around the CSA. The pair's Ikrum/2 into the CSA input is the proportional path, and its other half into Cg, whose voltage sets the compensation device, is the integrating path. Two faults added up:
 
-## Tried (scratch transients at tt from the operating point, one 1,000 e- pulse, before benches/ring.sp)
+- The proportional gain stays at Ikrum/4nUt while the integrating gain grows with the compensation device's transconductance, (Ileak + Ikrum/2)/nUt, so the damping falls as the square root of the leakage. In the coarse range, with ten times the Cf, it is a third of the fine range's.
+- Each half of the pair was two 15 um devices in series. The pair's nodes are moved by picoamps, so a few femtofarads on them delay the proportional current near the loop crossover, and since their poles scale with Ikrum just as the crossover does, a larger Ikrum did not help. In loop-gain runs with a voltage injection at the pair's gates (tt, 100 pA, fine range), one 15 um device in place of the two raised the margin from 33 to 50 degrees, and one 4 um device to 67 degrees.
+
+The loop gain of that design at tt gave phase margins of 56 degrees at 0 pA, 33 at 100 pA, 10 at 300 pA, -21 at 1 nA and -38 at 2 nA in the fine range, and 28 at 100 pA and 1 at 1 nA in the coarse range.
+
+## Tried (scratch transients at tt from the operating point, one 1,000 e- pulse)
 - Cg 2 pF: at the edge of oscillation at 1 nA, oscillating at 2 nA.
 - Ikrum doubled (four tail units in series instead of eight): worse at 1 nA.
 - Ikrum four times: oscillating at 1 nA and 2 nA with a shorter period.
 - Cg 2 pF with Ikrum doubled: decays at 1 nA, oscillates at 2 nA.
 
 ## Fix
-Not fixed. A fix changes the Krummenacher network (its damping against the start-up speed at 100 pA, the ballistic deficit and the parallel noise), and every row has then to be met again. signoff/pending lists the 1 nA start-up with this figure.
+- Each half of the pair is one device, w = 0.42 um, l = 8 um. That is short enough for its lag and long enough to keep the tail 0.15 V below fb at fast_hot.
+- A 4 fF capacitor runs from kfo to ikrum_half. kfo is the fast pair's diode node, whose tail stays on at 120 nA after settle, so it follows csa_out inverted at about unit gain. The compensation device turns the step into a proportional current that grows with the leakage as the integrating gain does.
+- In the coarse range a further 16 fF is switched from vdd to kfo on the plate away from ikrum_half, so no switch junction leaks into that node.
+- The CSA has a krum_in pin, which the channel ties to csa_out, so benches/loop.sp can break the loop there. It prints the margin in both ranges at 100 pA and 1 nA. Rows pm_krummenacher_* hold it to 55 degrees, as the CSA loop is held.
+
+Scratch loop-gain runs of the fixed design at tt, slow_cold and fast_hot (ss and ff models, no R and C corner), from 0 to 2 nA, gave margins of 58.7 degrees or more in both ranges. The ring bench at tt then gave decay ratios of 0.024 at 100 pA and below 0.0001 from 300 pA up.
