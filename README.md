@@ -15,30 +15,34 @@ Subpix is one photon-counting pixel channel for an industrial X-ray imager, desi
 
 ## Results
 
-Figures come from the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of commit 3766325 (768 s on 8 cores; this checkout adds only the ring bench, its make target and tests, and documents; every configuration SIGNOFF PASS except subpix, SIGNOFF OPEN with every failing row in signoff/pending), unless the last column names another run. The CSA, bias and shaper are schematic (transistors with estimated wire loads); the discriminator and trim DAC are drawn by layout/draw.py and simulated as extracted (capacitance only) netlists in every bench. No model exists yet.
+Figures come from a whole `signoff run signoff/subpix.toml` on commit af8f042 (12 min 45 s on 8 cores; verdict SIGNOFF PASS, the three planted faults of that configuration caught), and from `signoff run` of signoff/disc.toml and signoff/trim_dac.toml on the same design (both SIGNOFF PASS), unless the last column names another run. The CSA, bias and shaper are schematic (transistors with estimated wire loads); the discriminator and trim DAC are drawn by layout/draw.py and simulated as extracted (capacitance only) netlists in every bench. The model rows compare the Verilog-A model with those transistors. doc/datasheet.md gives every figure with its source, generated from the same run.
 
 | row (limit) | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| ENC, fine, 100 pA (at most 70 e- rms) | 60.7 | 59.0 | 63.9 | noise, .noise estimate |
-| ENC stretch (50 e- rms) | missed, 60.7 | 59.0 | 63.9 | noise |
-| ENC at 1 nA (reported) | 133.0 | 125.8 | 150.4 | noise; a .noise figure about an operating point that does not hold at 1 nA, where the leakage compensation oscillates (below) |
-| nine-read residual from noise (reported) | 24.7 | 24.0 | 26.0 | noise |
-| peaking fine / coarse (0.8 to 1.4 us) | 1.105 / 1.050 | 1.074 / 1.018 | 1.126 / 1.059 | pulse, with the peaking select of the production test (0, short, long) |
-| follower output resistance (at most 10% of R1) | 5.8% | 4.2% | 7.8% | pulse |
-| shaper tail sink above saturation (reported) | 157 mV | 76 mV | 232 mV | pulse |
-| INL fine / coarse, 10 to 100% of full scale (3% FS) | 1.80 / 0.17 | 1.34 / 0.12 | 2.26 / 0.17 | linearity |
-| phase margin fine / coarse / shaper (at least 55 deg) | 87.3 / 65.7 / 87.8 | 87.4 / 56.7 / 94.4 | 88.5 / 66.8 / 81.4 | loop |
-| power after calibration, tt (at most 60 uW) | 49.96 | 40.6 | 58.5 | channel (only tt is a row) |
-| counts of 1,000 e- and 250 e- pulses (5 of 5, 0 of 5) | 5 / 0 | 5 / 0 | 5 / 0 | channel, nine-read calibration, vth at 500 e- from the measured gain (76.9, 60.9, 97.7 uV/e-) |
-| residual after one-read trim (+-60 e-), extracted discriminator and DAC | -14.2 to 9.8 (20 samples) | -17.1 to 13.7 (10 samples) | -9.8 to 8.4 (10 samples) | trim |
-| offset before trim (reported), same samples | -89.7 to 101.6 | -60.2 to 138.1 | -42.0 to 75.8 | trim |
-| start-up settle margin, 100 pA (at least 0 us) | 1,613 | 1,111 | 1,524 | startup command bench (doc/startup.md); its slowest corner took 68 s (slow_cold) |
-| start-up at the six crossings, 100 pA | 417 to 1,582 us | | | `make crossings CROSSING_BENCHES=startup JOBS=6` on this design, schematic with the extracted blocks (doc/crossings.md) |
-| start-up at 0 nA / 1 nA (recorded) | missed, -53.6 us as printed / failed, no answer to the gain pulse | | | `make startup-0na`, `make startup-1na` at tt (doc/startup.md); both in signoff/pending |
-| leakage compensation after one pulse, swing ratio late/early (recorded) | 0.12 at 300 pA, 1.51 at 500 pA, 2.51 at 1 nA | 0.70, 1.85, 1.66 | 0.00006, 0.021, 3.43 | `make ring` at each corner; above 1 is a growing oscillation (doc/failures/frontend-krummenacher-oscillation.md), in signoff/pending |
-| peaking at the crossings (0.8 to 1.4 us) | 0.896 to 1.255 us over six crossings | | | `make crossings`, pulse and loop only, before the fast start was widened (doc/crossings.md) |
+| ENC, fine, 100 pA (at most 70 e- rms) | 61.5 | 59.8 | 64.4 | noise, .noise estimate |
+| ENC stretch (50 e- rms) | missed, 61.5 | 59.8 | 64.4 | noise |
+| ENC at 1 nA (reported) | 133.1 | 126.9 | 141.0 | noise |
+| nine-read residual from noise (reported) | 25.0 | 24.3 | 26.2 | noise |
+| peaking fine / coarse (0.8 to 1.4 us) | 1.101 / 1.048 | 1.072 / 1.017 | 1.120 / 1.057 | pulse, with the peaking select of the production test (0, short, long) |
+| follower output resistance (at most 10% of R1) | 6.2% | 4.6% | 8.4% | pulse |
+| INL fine / coarse, 10 to 100% of full scale (3% FS) | 0.020 / 0.013 | 0.072 / 0.007 | 0.014 / 0.048 | linearity |
+| phase margin CSA fine / coarse / shaper (at least 55 deg) | 88.1 / 66.1 / 87.8 | 88.2 / 57.2 / 94.4 | 89.3 / 67.2 / 81.3 | loop |
+| leakage compensation margin fine / coarse at 100 pA, fine / coarse at 1 nA (at least 55 deg) | 68.2 / 60.7, 64.8 / 76.1 | 68.3 / 63.7, 68.0 / 80.7 | 69.7 / 61.0, 63.0 / 72.1 | loop, broken at krum_in |
+| power after calibration, tt (at most 60 uW) | 49.97 | 40.59 | 58.52 | channel (only tt is a row) |
+| counts of 1,000 e- and 250 e- pulses (5 of 5, 0 of 5) | 5 / 0 | 5 / 0 | 5 / 0 | channel, nine-read calibration, vth at 500 e- from the measured gain (80.0, 63.7, 102.3 uV/e-) |
+| residual after one-read trim (+-60 e-) | -12.5 to 11.6 (20 samples) | -12.4 to 13.5 (10 samples) | -13.7 to 5.4 (10 samples) | trim |
+| offset before trim (reported), same samples | -109.0 to 115.3 | -129.3 to 70.6 | -90.6 to 37.1 | trim |
+| start-up settle margin, 100 pA (at least 0 us) | 1,024 | 456.5 | 1,051 | startup command bench (doc/startup.md) |
+| model peak error fine / coarse (at most 5%) | 0.16 / 0.09 | 0.54 / 0.02 | 0.17 / 0.25 | model command bench (doc/model.md) |
+| sequencer bench failures, outputs unknown after reset (0, 0) | 0, 0 | | | sequencer and reset command benches (Icarus) |
+| routed sequencer: violations, setup and hold slack slow / fast (0, at least 0 ns) | 0; 396.4, 0.638 / 398.5, 0.162 | | | flow command bench (sky130hd OpenROAD flow, 2 MHz, 5% derate) |
+| sequencer power, routed (reported) | 6.68 uW | | | flow, OpenSTA estimate, typical Liberty, inputs toggling once in ten cycles |
 | discriminator delay at 1 mV overdrive / gain (at most 200 ns / at least 2000) | 144.9 ns / 3378 | 143.8 ns / 3318 | 155.1 ns / 3431 | signoff/disc.toml, extracted |
 | trim DAC worst DNL (at most 0.5 LSB) | 0.011 | 0.013 | 0.010 | signoff/trim_dac.toml, extracted |
+| start-up at the six crossings, 100 pA | 456.5 to 1,273.5 us at five; no figure at ff_hot_high_rc | | | `make crossings CROSSING_BENCHES=startup JOBS=3` on af8f042 (doc/crossings.md, signoff/pending) |
+| start-up at 0 nA / 1 nA (recorded) | missed, -53.6 us as printed / met, 1,660 us | | | `make startup-0na`, `make startup-1na` at tt (doc/startup.md); 0 nA in signoff/pending |
+| leakage compensation after one pulse, late/early swing at 100 pA, 1 nA, 2 nA (recorded) | 0.035, 0.00006, 0.00004 | 0.028, 0.0004, 0.0009 (4 fF) | 0.012, 0.000001, 0.000009 (4 fF) | `make ring`; below 1 is a decaying ring (doc/failures/frontend-krummenacher-oscillation.md) |
+| one-read and nine-read trim with read noise, pixels outside +-60 e- (recorded) | 20.1%, 1.2% | 20.0%, 1.4% | 19.6%, 1.0% | `make model-calibration`, model, 10,000 pixels, inputs from the CI run of 5c8a51d (doc/model.md) |
 
 The follower is an NMOS in its own p-well rather than the planned PMOS, because the kit PMOS needs 0.9 to 1.06 V of source-gate voltage and leaves no headroom. Each isolated p-well carries the kit's p-well diode to a deep n-well on vdd. The shaper has a peaking select (peak_long, peak_short) set once a die at production test; the crossings of supply, temperature and passives are in doc/crossings.md, and the start-up in doc/startup.md. Every row or part not yet met or built is listed in signoff/pending, which CI prints.
 

@@ -66,7 +66,7 @@ The compensation loop was redesigned after the runs above (doc/failures/frontend
 | tt_hot_low_supply | 70.2 | 64.9 | 60.5 | 73.9 |
 | tt_cold_high_supply | 67.4 | 64.1 | 63.0 | 77.6 |
 
-With the first value of the damping capacitor, 4 fF, the fine range at 1 nA had 53.4 degrees at ss_cold_low_rc, below the 55 of rows pm_krummenacher_*, which is why it is 6 fF. The start-up bench at the six crossings (`make crossings CROSSING_BENCHES="loop startup" JOBS=3`, 4 fF) met the row startup at all six, from 456.0 us (ff_hot_high_rc) to 1,373.3 us (ss_cold_low_rc).
+With the first value of the damping capacitor, 4 fF, the fine range at 1 nA had 53.4 degrees at ss_cold_low_rc, below the 55 of rows pm_krummenacher_*, which is why it is 6 fF. The start-up bench at the six crossings (`make crossings CROSSING_BENCHES="loop startup" JOBS=3`, 4 fF, select pins grounded) met the row startup at all six, from 456.0 us (ff_hot_high_rc) to 1,373.3 us (ss_cold_low_rc). With 6 fF and the select of the production test (`make crossings CROSSING_BENCHES=startup JOBS=3` on commit af8f042) it met the row at five crossings: 1,273.5 us (ss_cold_low_rc), 1,111.5 us (ff_hot_low_supply), 456.5 us (slow_cold), 773.2 us (tt_hot_low_supply) and 871.0 us (tt_cold_high_supply). At ff_hot_high_rc the co-simulation stopped at the first clock edge after the reset release and gave no figure (doc/failures/bench-cosim-time-reversal.md, signoff/pending).
 
 ## Where the spread comes from
 

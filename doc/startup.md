@@ -84,5 +84,7 @@ All figures are from the schematic CSA, bias and shaper, with the discriminator 
 | `make crossings CROSSING_BENCHES="loop startup" JOBS=3`, the same design | the six crossings | startup met at all six, 456.0 (ff, 85 C, 1.98 V, high R and C) to 1,373.3 us (ss, -40 C, 1.62 V, low R and C); slow_cold 642.8 us |
 | `make startup-1na`, this design (damping capacitor 6 fF) | tt | met, 1,659.9 us |
 | `make startup-0na`, this design | tt | -53.64 us as printed (a miss). csa_out is 56.6 mV (1,760 e-) below its settled level at the first decision and 0.064 mV (0.8 e-) on shp_out; its deficit falls from 104 mV at 2.5 ms to 71 mV at 3.5 ms and 57 mV at 4.5 ms. Listed in signoff/pending |
+| `make crossings CROSSING_BENCHES=startup JOBS=3` on commit af8f042 (6 fF, peaking select of the production test) | the six crossings | met at five, 456.5 (slow_cold) to 1,273.5 us (ss_cold_low_rc); no figure at ff_hot_high_rc, where d_cosim stopped with a time reversal at the first clock edge after reset release (doc/failures/bench-cosim-time-reversal.md) |
+| `signoff run signoff/subpix.toml` on commit af8f042 | tt, slow_cold, fast_hot | see the README and the datasheet |
 
-The miss at 0 nA is listed in signoff/pending with these figures. The bench's time at its slowest corner in CI is given in the README with the CI run.
+The miss at 0 nA and the crossing without a figure are listed in signoff/pending with these figures. The bench's time at its slowest corner in CI is given in the README with the CI run.
