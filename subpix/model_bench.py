@@ -5,13 +5,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 import tomllib
 
 import numpy as np
 
+from . import peaking
 from .files import MeasureError, key, read_keys, read_wrdata
 from .linearity import inl_percent
 from .model import (csa_step, draw_dac, krummenacher_pair, lsb_estimates, pair_linear_range, residual_statistics, search, unit_sigma,
@@ -41,14 +40,6 @@ LINEARITY_STEPS = range(2, 101, 2)
 RESIDUAL_LIMIT = 60
 CALIBRATION_INPUTS = ("offset_mean_e", "offset_sigma_e", "lsb_e", "unit_sigma", "noise_e")
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-LOG_FAULTS = re.compile(r"\berror\b|mismatched|timestep too small|transient op|aborted|can ?not be reused", re.IGNORECASE)
 FINISHED = "model deck finished"
 
 TRANSISTOR_DECK = """Subpix CSA and shaper on transistors for the model fit, whole channel
@@ -221,28 +212,11 @@ quit 0
 
 
 def check_log(path):
-    """A log counts only if ngspice reached the deck's last line and reported no fault on the way."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines, start=1):
-        if LOG_FAULTS.search(line):
-            raise MeasureError(f"{path}: line {number}: {line.strip()}")
-    if not any(line.strip() == FINISHED for line in lines):
-        raise MeasureError(f"{path}: ngspice stopped before the end of the deck (no '{FINISHED}')")
+    peaking.check_log(path, FINISHED)
 
 
 def simulate(deck):
-    log = deck.with_suffix(".log")
-    started = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    print(f"{deck.name}: {time.monotonic() - started:.0f} s, log {log}", file=sys.stderr)
-    check_log(log)
-    if result.returncode != 0:
-        raise MeasureError(f"{log}: ngspice exited with {result.returncode}")
+    peaking.simulate(deck, FINISHED)
 
 
 def device_vector(device):
@@ -259,7 +233,7 @@ def write_transistor_deck(folder, header, netlist):
         points=" ".join(str(point) for point in range(1, POINTS + 1)), first=FIRST_FRACTION,
         step=(1 - FIRST_FRACTION) / (POINTS - 1), t_stop=T_STOP,
         finished=FINISHED))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(peaking.SPICEINIT)
     return deck
 
 

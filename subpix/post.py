@@ -72,15 +72,7 @@ def pulse(run):
         figures[f"gain_{name}_uv_e"] = amplitude / charge * 1e6
 
     # the deck chose the peaking select from its own reading of the test pulse
-    t0 = run.key("pulse.txt", "test_t0")
-    test_peak = peak(run, "pulse_test.dat", t0)[1] - t0
-    deck_peak = run.positive_key("pulse.txt", "test_tpeak_s")
-    if abs(deck_peak - test_peak) > SELECT_TOLERANCE:
-        raise MeasureError(f"{run.folder / 'pulse.txt'}: the deck read the test pulse peaking at {deck_peak * 1e6:.4g} us, "
-                           f"pulse_test.dat peaks at {test_peak * 1e6:.4g} us")
-    select = run.key("pulse.txt", "select")
-    if select not in PEAKING_SELECTS:
-        raise MeasureError(f"{run.folder / 'pulse.txt'}: select = {select:g} is none of {PEAKING_SELECTS}")
+    test_peak, _, select = read_test_pulse(run, "pulse.txt", "pulse_test.dat")
     figures["tpeak_test_us"] = test_peak * 1e6
     figures["peaking_select"] = int(select)
     return figures
@@ -209,18 +201,25 @@ def startup(run):
     }
 
 
+def read_test_pulse(run, record, waveform):
+    """Peaking of the test pulse from its waveform and as the deck read it, and the select it chose."""
+    path = run.folder / record
+    t0 = run.key(record, "test_t0")
+    test_peak = peak(run, waveform, t0)[1] - t0
+    deck_peak = run.positive_key(record, "test_tpeak_s")
+    if abs(deck_peak - test_peak) > SELECT_TOLERANCE:
+        raise MeasureError(f"{path}: the deck read the test pulse peaking at {deck_peak * 1e6:.4g} us, "
+                           f"{waveform} peaks at {test_peak * 1e6:.4g} us")
+    select = run.key(record, "select")
+    if select not in PEAKING_SELECTS:
+        raise MeasureError(f"{path}: select = {select:g} is none of {PEAKING_SELECTS}")
+    return test_peak, deck_peak, select
+
+
 def production_test(run):
     """The select that the production test run picked for this die, checked against its own record."""
     path = run.folder / "peaking.txt"
-    t0 = run.key("peaking.txt", "test_t0")
-    test_peak = peak(run, "peaking_test.dat", t0)[1] - t0
-    deck_peak = run.positive_key("peaking.txt", "test_tpeak_s")
-    if abs(deck_peak - test_peak) > SELECT_TOLERANCE:
-        raise MeasureError(f"{path}: the deck read the test pulse peaking at {deck_peak * 1e6:.4g} us, "
-                           f"peaking_test.dat peaks at {test_peak * 1e6:.4g} us")
-    select = run.key("peaking.txt", "select")
-    if select not in PEAKING_SELECTS:
-        raise MeasureError(f"{path}: select = {select:g} is none of {PEAKING_SELECTS}")
+    test_peak, deck_peak, select = read_test_pulse(run, "peaking.txt", "peaking_test.dat")
     settings = production_settings()
     expected = peaking_select(deck_peak, settings["long_below"], settings["short_above"])
     if select != expected:
