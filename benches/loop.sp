@@ -45,7 +45,7 @@ ileak in 0 {ileak_a}
 vinj inj_src 0 0
 .include injection.inc
 
-* channel wired as in the channel cell, with both loops broken
+* channel wired as in the channel cell, with its loops broken
 xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 bias
 xcsa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 csa
 xshaper csa_out shp_out shp_fb agnd ib_shp peak_long peak_short vdd vddd 0 shaper

@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from .files import MeasureError, read_keys
-from .peaking import CHANNEL, TEST_FINISHED, pin_levels, simulate, write_spiceinit, write_test_deck
+from .peaking import CHANNEL, pin_levels, run_test, simulate
 from .post import Run, channel, production_test, select_pins, show, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -46,10 +46,8 @@ def run_bench(bench, folder, header, netlist):
     for path in (header, netlist, CHANNEL, body(bench), SEQUENCER_MODEL):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file" + (" (make cosim writes it)" if path == SEQUENCER_MODEL else ""))
-    write_spiceinit(folder)
-
     # production test in its own process, because the sequencer can run only once in one
-    simulate(write_test_deck(folder, header, netlist), TEST_FINISHED)
+    run_test(folder, header, netlist)
     run = Run(folder)
     test = production_test(run)
 

@@ -233,7 +233,7 @@ def write_transistor_deck(folder, header, netlist):
         points=" ".join(str(point) for point in range(1, POINTS + 1)), first=FIRST_FRACTION,
         step=(1 - FIRST_FRACTION) / (POINTS - 1), t_stop=T_STOP,
         finished=FINISHED))
-    (folder / ".spiceinit").write_text(peaking.SPICEINIT)
+    peaking.write_spiceinit(folder)
     return deck
 
 

@@ -182,6 +182,12 @@ def write_spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
 
+def run_test(folder, header, netlist):
+    """The production test of this die in its own ngspice process, in the run folder."""
+    write_spiceinit(folder)
+    simulate(write_test_deck(folder, header, netlist), TEST_FINISHED)
+
+
 def check_log(path, finished):
     """A log counts only if ngspice reached the deck's last line and reported no fault on the way."""
     path = pathlib.Path(path)

@@ -8,7 +8,7 @@ import sys
 
 from . import peaking
 from .files import MeasureError
-from .peaking import SPICEINIT, TEST_FINISHED, pin_levels, write_test_deck
+from .peaking import pin_levels
 from .post import Run, production_test, select_pins, show, startup
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -144,8 +144,6 @@ def gain_time(cycles):
 
 def write_decks(folder, header, netlist, leakage, t_gain, select):
     """Both decks hold the same circuit: the fixture with the channel at the header's corner."""
-    if not FIXTURE.is_file():
-        raise MeasureError(f"{FIXTURE}: no such file")
     long_on, short_on = pin_levels(select)
     t_stop = f"{t_gain + PULSE_RECORD:g}"
     common = COMMON.format(header=header, netlist=netlist, channel=CHANNEL, leakage=leakage, t_supply=T_SUPPLY,
@@ -157,7 +155,7 @@ def write_decks(folder, header, netlist, leakage, t_gain, select):
     tran_deck.write_text(TRAN_DECK.format(common=common, sequencer_model=SEQUENCER_MODEL, sequencer=SEQUENCER, t_scale=f"{T_SCALE:g}",
                                           t_stop=t_stop, t_supply=T_SUPPLY, max_step=f"{CLOCK_PERIOD:g}",
                                           charge=GAIN_CHARGE_E, t_gain=f"{t_gain:g}", finished=FINISHED))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    peaking.write_spiceinit(folder)
     return op_deck, tran_deck
 
 
@@ -195,8 +193,7 @@ def main(argv=None):
         t_gain = gain_time(long_count())
 
         # production test in its own process, because the sequencer can run only once in one
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        peaking.simulate(write_test_deck(folder, header, netlist), TEST_FINISHED)
+        peaking.run_test(folder, header, netlist)
         run = Run(folder)
         test = production_test(run)
         op_deck, tran_deck = write_decks(folder, header, netlist, args.leakage, t_gain, test["peaking_select"])
