@@ -177,7 +177,7 @@ figure still missed, is listed in signoff/pending.
      - serious
      - a loop-gain run broken at the pair's gates found the cause: the damping falls as the
        square root of the leakage, and the stacked 15 um pair delayed the proportional current.
-       The pair is one 8 um device a side, and a 4 fF capacitor from the fast pair's diode node
+       The pair is one 8 um device a side, and a 6 fF capacitor from the fast pair's diode node
        (kfo, inverted csa_out) to ikrum_half adds a proportional drive that grows with the
        leakage; 16 fF more are switched in for the coarse range
      - rows pm_krummenacher_fine, _coarse, _fine_1na and _coarse_1na (loop bench, broken at the

@@ -29,8 +29,8 @@ The loop gain of that design at tt gave phase margins of 56 degrees at 0 pA, 33 
 
 ## Fix
 - Each half of the pair is one device, w = 0.42 um, l = 8 um. That is short enough for its lag and long enough to keep the tail 0.15 V below fb at fast_hot.
-- A 4 fF capacitor runs from kfo to ikrum_half. kfo is the fast pair's diode node, whose tail stays on at 120 nA after settle, so it follows csa_out inverted at about unit gain. The compensation device turns the step into a proportional current that grows with the leakage as the integrating gain does.
+- A 6 fF capacitor runs from kfo to ikrum_half. kfo is the fast pair's diode node, whose tail stays on at 120 nA after settle, so it follows csa_out inverted at about unit gain. The compensation device turns the step into a proportional current that grows with the leakage as the integrating gain does.
 - In the coarse range a further 16 fF is switched from vdd to kfo on the plate away from ikrum_half, so no switch junction leaks into that node.
 - The CSA has a krum_in pin, which the channel ties to csa_out, so benches/loop.sp can break the loop there. It prints the margin in both ranges at 100 pA and 1 nA. Rows pm_krummenacher_* hold it to 55 degrees, as the CSA loop is held.
 
-Scratch loop-gain runs of the fixed design at tt, slow_cold and fast_hot (ss and ff models, no R and C corner), from 0 to 2 nA, gave margins of 58.7 degrees or more in both ranges. The ring bench at tt then gave decay ratios of 0.024 at 100 pA and below 0.0001 from 300 pA up.
+Scratch loop-gain runs with a 4 fF capacitor at tt, slow_cold and fast_hot (ss and ff models, no R and C corner), from 0 to 2 nA, gave margins of 58.7 degrees or more in both ranges, and the ring bench decayed at every leakage and corner. The loop bench at the six crossings then gave 53.4 degrees in the fine range at 1 nA at ss_cold_low_rc (ss, -40 C, 1.62 V, low R and C), below the rows' 55. With 6 fF the crossings give 59.6 degrees or more (doc/crossings.md), and that case is a row of signoff/crossings.toml. The whole sign-off run of commit af8f042 gave 60.7 to 80.7 degrees at the three corners, and the ring bench at tt gave decay ratios of 0.035 at 100 pA and below 0.001 from 300 pA up.
