@@ -1,7 +1,7 @@
 Subpix trim DAC block bench
 .include ../cells/trim_dac.spice
 
-.option num_threads=1
+.option num_threads=1 gmin=1e-15
 
 * supplies
 vdd_dac vdd_dac 0 {vdd}

@@ -3,7 +3,7 @@ Subpix discriminator and trim DAC block bench
 .include ../cells/disc.spice
 .include ../cells/trim_dac.spice
 
-.option num_threads=1
+.option num_threads=1 gmin=1e-15
 
 * supplies, one pair per block so that each block's current can be read
 vdd_disc vdd_disc 0 {vdd}
