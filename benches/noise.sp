@@ -9,6 +9,7 @@ Subpix front end: equivalent noise charge, fine range
 
 .param vdd=1.8 vddd=1.8
 .param leak = 100p
+.param shot_extra = 0
 .param dv_inj = 16m
 .param t_inj = 2u
 .option num_threads=1
@@ -55,6 +56,16 @@ vshot shot_k 0 0
 fleak in 0 vshot 1
 .model dshot d is=1e-16 n=1 rs=0
 
+* Shot noise that the kit's model leaves out of xlc and xkb, set by the control section. As the
+* leakage above, the diode's noise leaves through the sense source and the cccs copies it to the
+* input; the noiseless source returns its dc, so that only the noise reaches the input.
+ixs 0 xs_d {shot_extra}
+cxs xs_d 0 1u
+dxs xs_d xs_k dshot
+vxs xs_k 0 0
+fxs in 0 vxs 1
+ixr 0 in {shot_extra}
+
 * injection, a falling step puts electrons into the input
 vinj inj_src 0 dc 0 ac 1 pwl(0 0 {t_inj} 0 {t_inj+20n} {-dv_inj})
 .include injection.inc
@@ -67,6 +78,8 @@ set wr_singlescale
 set wr_vecnames
 let q_e = 1.602177e-19
 let t0 = 2u + 10n
+* 158 kHz, the middle of the shaper's band, 20 points a decade from 1 kHz
+let shot_point = 44
 echo "" > noise.txt
 
 * peaking select from the production test
@@ -120,18 +133,45 @@ let shp = v(xch.shp_out)
 wrdata noise_gain.dat shp
 destroy all
 
-* output noise density at 100 pA and 1 nA
-save all
-noise v(xch.shp_out) vinj dec 20 1k 100meg
-setplot previous
-wrdata noise_100pa.dat onoise_spectrum
-destroy all
-alterparam leak = 1n
-reset
-save all
-noise v(xch.shp_out) vinj dec 20 1k 100meg
-setplot previous
-wrdata noise_1na.dat onoise_spectrum
+* Output noise density at 100 pA and 1 nA. The kit's model gives the weak-inversion devices
+* that feed the input (the compensation device xlc and the pair's xkb) only part of their shot
+* noise. A first .noise compares their drain noise with the detector's full 2qI, which enters
+* at the same node, and a second adds the missing part through the shot generator beside them.
+foreach leak_case 100p 1n
+  alterparam leak = $leak_case
+  alterparam shot_extra = 0
+  reset
+  op
+  let i_lc = abs(@m.xch.xcsa.xlc.msky130_fd_pr__pfet_01v8[id])
+  let i_kb = abs(@m.xch.xcsa.xkb.msky130_fd_pr__nfet_01v8[id])
+  set i_lc = "$&i_lc"
+  set i_kb = "$&i_kb"
+  save all
+  noise v(xch.shp_out) vinj dec 20 1k 100meg 1
+  setplot previous
+  let s_det = onoise_dshot_id[shot_point]
+  let s_lc = "onoise.m.xch.xcsa.xlc.msky130_fd_pr__pfet_01v8.id"
+  let s_kb = "onoise.m.xch.xcsa.xkb.msky130_fd_pr__nfet_01v8.id"
+  let k_lc = (s_lc[shot_point] / s_det)^2 * $leak_case / $i_lc
+  let k_kb = (s_kb[shot_point] / s_det)^2 * $leak_case / $i_kb
+  let missing = (1 - k_lc) * $i_lc + (1 - k_kb) * $i_kb
+  if missing < 0
+    let missing = 0
+  end
+  echo "i_lc_$leak_case = $i_lc" >> noise.txt
+  echo "i_kb_$leak_case = $i_kb" >> noise.txt
+  echo "shot_fraction_lc_$leak_case = $&k_lc" >> noise.txt
+  echo "shot_fraction_kb_$leak_case = $&k_kb" >> noise.txt
+  echo "shot_extra_$leak_case = $&missing" >> noise.txt
+  alterparam shot_extra = $&missing
+  destroy all
+  reset
+  save all
+  noise v(xch.shp_out) vinj dec 20 1k 100meg
+  setplot previous
+  wrdata noise_{$leak_case}.dat onoise_spectrum
+  destroy all
+end
 quit 0
 .endc
 .end

@@ -130,7 +130,7 @@ def noise(source, out):
     fig, (axes,) = figure()
     for corner in CORNERS:
         run = source.folder("noise", corner)
-        for file, leakage, style in (("noise_100pa.dat", "100 pA", "-"), ("noise_1na.dat", "1 nA", "--")):
+        for file, leakage, style in (("noise_100p.dat", "100 pA", "-"), ("noise_1n.dat", "1 nA", "--")):
             _, data = run.waveform(file, 2)
             axes.loglog(data[:, 0], data[:, 1] * 1e6, style, color=COLOURS[corner], linewidth=1, label=f"{corner}, {leakage}")
     axes.set_xlabel("frequency (Hz)", fontsize=8)

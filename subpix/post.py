@@ -96,13 +96,17 @@ def noise(run):
     amplitude, _ = peak(run, "noise_gain.dat", run.key("noise.txt", "gain_t0"))
     gain = amplitude / charge
     figures = {}
-    for figure, file in (("enc_e", "noise_100pa.dat"), ("enc_1na_e", "noise_1na.dat")):
+    for figure, file in (("enc_e", "noise_100p.dat"), ("enc_1na_e", "noise_1n.dat")):
         path, data = run.waveform(file, 2)
         try:
             figures[figure] = enc_electrons(data[:, 0], data[:, 1], gain)
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
     figures["residual9_e"] = figures["enc_e"] / MAJORITY_OF_NINE
+    # part of 2qI that the kit's model gives the compensation device; the deck adds the rest
+    for figure, leakage in (("xlc_model_shot_fraction", "100p"), ("xlc_model_shot_fraction_1na", "1n")):
+        figures[figure] = run.positive_key("noise.txt", f"shot_fraction_lc_{leakage}")
+        run.key("noise.txt", f"shot_extra_{leakage}")
     return figures
 
 

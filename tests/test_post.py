@@ -87,10 +87,11 @@ def test_linearity(tmp_path):
 
 def noise_folder(folder, density=4.4e-7):
     frequency = flat_band(1.0, 1e8)
-    write_wrdata(folder / "noise_100pa.dat", ["frequency", "onoise_spectrum"], frequency, np.full(frequency.size, density))
-    write_wrdata(folder / "noise_1na.dat", ["frequency", "onoise_spectrum"], frequency, np.full(frequency.size, 2 * density))
+    write_wrdata(folder / "noise_100p.dat", ["frequency", "onoise_spectrum"], frequency, np.full(frequency.size, density))
+    write_wrdata(folder / "noise_1n.dat", ["frequency", "onoise_spectrum"], frequency, np.full(frequency.size, 2 * density))
     write_wrdata(folder / "noise_gain.dat", ["time", "v(shp_out)"], TIME, cr_rc(TIME, 0.080, 1e-6, 2e-6))
-    write_keys(folder / "noise.txt", gain_t0=2e-6, gain_q_e=1000)
+    write_keys(folder / "noise.txt", gain_t0=2e-6, gain_q_e=1000, shot_fraction_lc_100p=0.68, shot_extra_100p=3.5e-11,
+               shot_fraction_lc_1n=0.43, shot_extra_1n=5.7e-10)
     return folder
 
 
@@ -101,6 +102,17 @@ def test_noise(tmp_path):
     assert values["enc_e"] == pytest.approx(55.0, rel=1e-3)
     assert values["enc_1na_e"] == pytest.approx(110.0, rel=1e-3)
     assert values["residual9_e"] == pytest.approx(55.0 / 2.4609375, rel=1e-3)
+    assert values["xlc_model_shot_fraction"] == pytest.approx(0.68)
+    assert values["xlc_model_shot_fraction_1na"] == pytest.approx(0.43)
+
+
+def test_noise_without_added_shot_noise(tmp_path):
+    folder = noise_folder(tmp_path)
+    write_keys(folder / "noise.txt", gain_t0=2e-6, gain_q_e=1000)
+    result = run_post("noise", folder)
+    assert result.returncode != 0
+    assert "shot_fraction_lc_100p" in result.stderr
+    assert result.stdout == ""
 
 
 def trim_record(trip, delay=150e-9):
@@ -168,10 +180,10 @@ def test_truncated_pulse_file(tmp_path):
 
 def test_missing_file(tmp_path):
     noise_folder(tmp_path)
-    (tmp_path / "noise_1na.dat").unlink()
+    (tmp_path / "noise_1n.dat").unlink()
     result = run_post("noise", tmp_path)
     assert result.returncode != 0
-    assert "noise_1na.dat: no such file" in result.stderr
+    assert "noise_1n.dat: no such file" in result.stderr
     assert result.stdout == ""
 
 
