@@ -14,4 +14,4 @@ Both are saturated in weak inversion, where the drain carries full shot noise.
 The BSIM noise model of the kit's 1.8 V devices gives a weak-inversion channel less than 2qI, and less as the current grows. ngspice's current sources are silent, so nothing else in the bench made up the difference.
 
 ## Fix
-benches/noise.sp runs a first .noise at each leakage, reads the ratio at 158 kHz from the per-device spectra, and adds the missing current, (1 - k) I for each device, through a diode shot generator beside them at the input. Its dc is returned by a noiseless source, so the operating point is unchanged. On the design of ad14466 the ENC at 100 pA went from 61.5, 59.8 and 64.4 e- to 64.6, 65.3 and 66.2 e- (tt, slow_cold, fast_hot), and at 1 nA from 133.3 to 155.0 e- at tt (`signoff sim signoff/subpix.toml noise`, schematic, commit 2198545). The bench prints the model's share for xlc as xlc_model_shot_fraction.
+benches/noise.sp runs a first .noise at each leakage, reads the ratio at 158 kHz from the per-device spectra, and adds the missing current, (1 - k) I for each device, through a diode shot generator beside them at the input. Its dc is returned by a noiseless source, so the operating point is unchanged. The sign-off run of af8f042 gave 61.5, 59.8 and 64.4 e- at 100 pA (tt, slow_cold, fast_hot) and 133.1 e- at 1 nA (tt). The same circuit with the added shot noise and gmin 1e-15 gives 64.6, 65.3 and 66.2 e-, and 155.0 e- at 1 nA (`signoff sim signoff/subpix.toml noise` at each corner, schematic, commit 2198545); at tt the same run without the added part gave 61.5 e-. The bench prints the model's share for xlc as xlc_model_shot_fraction.
