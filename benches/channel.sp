@@ -5,8 +5,8 @@
 .param agnd_v = 0.6
 .param vth_v = 0.6
 .param t_ramp = 1
-.param t_ramp2 = 2
-.param ramp_span = 0
+.param t_half = 1
+.param ramp_height = 0
 .param ileak_a = 100p
 .param nine_v = {vddd}
 .param t_release = 0.5u

@@ -4,8 +4,7 @@ vvddd vddd 0 {vddd}
 vagnd agnd_src 0 {agnd_v}
 ragnd agnd_src agnd 1k
 vvth vth_a 0 {vth_v}
-vramp vth_src vth_a pwl(0 0 {t_ramp} 0 {t_ramp+20u} {-2*ramp_span} {t_ramp+40u} 0
-+ {t_ramp2} 0 {t_ramp2+20u} {-2*ramp_span} {t_ramp2+40u} 0)
+vramp vth_src vth_a pwl(0 0 {t_ramp} 0 {t_ramp+t_half} {ramp_height} {t_ramp+2*t_half} 0)
 rvth vth_src vth 1k
 iiref vdd iref 1u
 

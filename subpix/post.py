@@ -26,6 +26,8 @@ CHANNEL_PULSES = 5
 COUNT_WINDOW = 4e-6
 # the start-up window closes this long before done crosses vddd/2, ahead of its edge
 DONE_GUARD = 20e-9
+# trip points must lie this far inside the measuring ramps of the trim bench (+-6 mV about the located point)
+TRIP_MARGIN = 1.5e-3
 # lowest high level that a disc_out on vddd can have (1.62 V supply, with margin)
 MIN_LOGIC_HIGH = 1.0
 
@@ -130,7 +132,8 @@ def trim(run):
         if np.count_nonzero(inside) < 10:
             raise MeasureError(f"{path}: the {window} window {start:g} to {stop:g} s holds no ramp")
         part = data[inside]
-        rising, falling = trip_points(part[:, 0], part[:, 1], part[:, 2], threshold, name=f"{path} ({window})")
+        rising, falling = trip_points(part[:, 0], part[:, 1], part[:, 2], threshold, name=f"{path} ({window})",
+                                      margin=TRIP_MARGIN)
         figures[figure] = offset_electrons(agnd, rising, falling, gain)
     return figures
 

@@ -12,13 +12,14 @@ def _crossings(time, signal, threshold):
     return times, np.where(above[steps + 1], 1, -1)
 
 
-def trip_points(time, vth, disc, threshold, name="ramp"):
+def trip_points(time, vth, disc, threshold, name="ramp", margin=0.0):
     """The vth at which disc crosses the threshold on the rising and on the falling ramp.
 
     The record is a ramp of vth up to its maximum and back down. On each half
     the first crossing of disc is taken, and vth is interpolated at its time.
     The two crossings must go opposite ways, because the threshold passes the
-    shaper output once each way.
+    shaper output once each way. Each must lie at least margin inside the span
+    of its half, so that the discriminator enters it from a settled overdrive.
     """
     time, vth, disc = (np.asarray(array, dtype=float) for array in (time, vth, disc))
     turn = int(np.argmax(vth))
@@ -34,6 +35,11 @@ def trip_points(time, vth, disc, threshold, name="ramp"):
         directions.append(int(signs[0]))
     if directions[0] == directions[1]:
         raise MeasureError(f"{name}: disc_out crosses the same way on both ramps")
+    top = vth[turn]
+    for half, point, bottom in (("rising", points[0], vth[0]), ("falling", points[1], vth[-1])):
+        if min(point - bottom, top - point) < margin:
+            raise MeasureError(f"{name}: the trip point on the {half} ramp, {point:.5g} V, is within {margin:g} V "
+                               f"of the span {bottom:.5g} to {top:.5g} V")
     return points[0], points[1]
 
 

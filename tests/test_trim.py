@@ -53,3 +53,21 @@ def test_ramp_that_does_not_come_back():
     time = np.linspace(0, 1e-4, 1000)
     with pytest.raises(MeasureError, match="ramp up and then down"):
         trip_points(time, 0.56 + SLOPE * time, np.zeros(time.size), VDDD / 2)
+
+
+def test_trip_point_near_either_end_of_the_ramp_is_refused():
+    rising, falling = trip_points(*ramp(), VDDD / 2, margin=0.03)
+    assert rising - falling == pytest.approx(2 * SLOPE * DELAY, abs=5e-6)
+    with pytest.raises(MeasureError, match="rising ramp.*within 0.04 V"):
+        trip_points(*ramp(), VDDD / 2, margin=0.04)
+    with pytest.raises(MeasureError, match="rising ramp.*within 0.005 V"):
+        trip_points(*ramp(trip=0.638), VDDD / 2, margin=0.005)
+
+
+def test_trip_point_near_the_end_of_the_falling_ramp_is_refused():
+    time = np.arange(0, 200e-6, 10e-9)
+    vth = np.interp(time, [0, 100e-6, 200e-6], [0.56, 0.64, 0.60])
+    seen = np.interp(time - DELAY, time, vth)
+    disc = VDDD / (1 + np.exp(-np.clip((seen - 0.601) / 2e-6, -50, 50)))
+    with pytest.raises(MeasureError, match="falling ramp.*within 0.002 V"):
+        trip_points(time, vth, disc, VDDD / 2, margin=0.002)
