@@ -1,6 +1,7 @@
 * supplies and references
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
+vvssd vssd 0 0
 vagnd agnd_src 0 {agnd_v}
 ragnd agnd_src agnd 1k
 vvth vth_a 0 {vth_v}
@@ -45,6 +46,6 @@ vpeak_short peak_short_src 0 {vddd*short_on}
 rpeak_short peak_short_src peak_short 100
 
 * channel and co-simulated sequencer, in the build without a settle phase
-xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 vssd channel
 .include ../build/cosim/subpix_seq_model.inc
 .include sequencer_cosim.inc

@@ -6,6 +6,7 @@ Subpix trim DAC block bench
 * supplies
 vdd_dac vdd_dac 0 {vdd}
 vddd_dac vddd_dac 0 {vddd}
+vssd_dac vssd_dac 0 0
 vdd_bench vdd_bench 0 {vdd}
 vhalf half 0 {vddd/2}
 
@@ -48,7 +49,7 @@ rt1 t1_src trim1 1k
 vt0 t0_src 0 0
 rt0 t0_src trim0 1k
 
-xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd_dac vddd_dac 0 trim_dac
+xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd_dac vddd_dac 0 vssd_dac trim_dac
 
 .control
 set noaskquit

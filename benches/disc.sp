@@ -10,6 +10,8 @@ vdd_disc vdd_disc 0 {vdd}
 vddd_disc vddd_disc 0 {vddd}
 vdd_dac vdd_dac 0 {vdd}
 vddd_dac vddd_dac 0 {vddd}
+vssd_disc vssd_disc 0 0
+vssd_dac vssd_dac 0 0
 vdd_bench vdd_bench 0 {vdd}
 vhalf half 0 {vddd/2}
 
@@ -67,8 +69,8 @@ ctrim trim_node 0 5f
 cped ped_node 0 5f
 cout disc_out 0 5f
 
-xdisc shp vth agnd cal trim_node ped_node disc_out ib_disc vdd_disc vddd_disc 0 disc
-xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd_dac vddd_dac 0 trim_dac
+xdisc shp vth agnd cal trim_node ped_node disc_out ib_disc vdd_disc vddd_disc 0 vssd_disc disc
+xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd_dac vddd_dac 0 vssd_dac trim_dac
 
 .control
 set noaskquit

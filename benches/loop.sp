@@ -14,6 +14,7 @@ Subpix front end: csa and shaper loop gain by double injection
 * supplies and references
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
+vvssd vssd 0 0
 vagnd agnd_src 0 0.6
 ragnd agnd_src agnd 1k
 vvth vth_src 0 0.56
@@ -46,11 +47,11 @@ vinj inj_src 0 0
 .include injection.inc
 
 * channel wired as in the channel cell, with its loops broken
-xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 bias
-xcsa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 csa
-xshaper csa_out shp_out shp_fb agnd ib_shp peak_long peak_short vdd vddd 0 shaper
-xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd 0 disc
-xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd 0 trim_dac
+xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 vssd bias
+xcsa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 vssd csa
+xshaper csa_out shp_out shp_fb agnd ib_shp peak_long peak_short vdd vddd 0 vssd shaper
+xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd 0 vssd disc
+xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd 0 vssd trim_dac
 cw_in in 0 30f
 cw_csa_out csa_out 0 20f
 cw_shp_out shp_out 0 20f

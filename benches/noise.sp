@@ -16,6 +16,7 @@ Subpix front end: equivalent noise charge, fine range
 * supplies and references
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
+vvssd vssd 0 0
 vagnd agnd_src 0 0.6
 ragnd agnd_src agnd 1k
 vvth vth_src 0 0.56
@@ -59,7 +60,7 @@ fleak in 0 vshot 1
 vinj inj_src 0 dc 0 ac 1 pwl(0 0 {t_inj} 0 {t_inj+20n} {-dv_inj})
 .include injection.inc
 
-xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 vssd channel
 
 .control
 set num_threads=1

@@ -15,6 +15,7 @@ Subpix leakage compensation: csa_out after one 1,000 e- pulse from the operating
 * supplies and references, constant: the run starts from the operating point
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
+vvssd vssd 0 0
 vagnd agnd_src 0 0.6
 ragnd agnd_src agnd 1k
 vvth vth_src 0 0.56
@@ -49,7 +50,7 @@ ileak in 0 {ileak_a}
 vinj inj_src 0 pwl(0 0 {t_inj} 0 {t_inj+20n} -16m)
 .include injection.inc
 
-xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 vssd channel
 
 .option method=gear reltol=1e-4
 .save v(xch.csa_out)

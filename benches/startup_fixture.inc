@@ -4,6 +4,7 @@
 * supplies, references and leakage ramp from zero together; the dc values are the operating point
 vvdd vdd 0 dc {vdd} pwl(0 0 {t_supply} {vdd})
 vvddd vddd 0 dc {vddd} pwl(0 0 {t_supply} {vddd})
+vvssd vssd 0 0
 vagnd agnd_src 0 dc {agnd_v} pwl(0 0 {t_supply} {agnd_v})
 ragnd agnd_src agnd 1k
 vvth vth_src 0 dc {vth_v} pwl(0 0 {t_supply} {vth_v})
@@ -35,4 +36,4 @@ rpeak_long peak_long_src peak_long 100
 vpeak_short peak_short_src 0 dc {vddd*short_on} pwl(0 0 {t_supply} {vddd*short_on})
 rpeak_short peak_short_src peak_short 100
 
-xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 vssd channel

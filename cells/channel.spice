@@ -1,10 +1,10 @@
-.subckt channel in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd vss
+.subckt channel in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd vss vssd
 
-xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss bias
-xcsa in in csa_out csa_out agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss csa
-xshaper csa_out shp_out shp_out agnd ib_shp peak_long peak_short vdd vddd vss shaper
-xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd vss disc
-xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd vss trim_dac
+xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss vssd bias
+xcsa in in csa_out csa_out agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss vssd csa
+xshaper csa_out shp_out shp_out agnd ib_shp peak_long peak_short vdd vddd vss vssd shaper
+xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd vss vssd disc
+xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd vss vssd trim_dac
 
 * wire estimates
 cw_in in vss 30f

@@ -1,7 +1,9 @@
-.subckt disc shp vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd vss
+.subckt disc shp vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd vss vssd
 
+* The cal inverter and the output inverter return to vssd and keep their nmos bodies on vss,
+* the one p-substrate.
 * threshold select
-xcal_n cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter, minimum size
+xcal_n cal_n cal vssd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter, minimum size
 xcal_p cal_n cal vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos width for a centred trip
 xsel_agnd_n thr cal agnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes dc onto a gate only
 xsel_agnd_p thr cal_n agnd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes dc onto a gate only
@@ -60,8 +62,8 @@ xamp_ped fold ped_node vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as
 xmir_d fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ l for output resistance
 xmir_m out2 fold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matched to the diode
 
-* output inverter
-xout_n disc_out out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter, minimum size
+* output inverter on vddd and vssd
+xout_n disc_out out2 vssd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter, minimum size
 xout_p disc_out out2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos width for a centred trip
 
 .ends disc

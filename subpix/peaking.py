@@ -46,6 +46,7 @@ TEST_DECK = """Subpix production test of the peaking select, fine pulse with the
 * supplies and references
 vvdd vdd 0 {{vdd}}
 vvddd vddd 0 {{vddd}}
+vvssd vssd 0 0
 vagnd agnd_src 0 0.6
 ragnd agnd_src agnd 1k
 vvth vth_src 0 0.56
@@ -77,7 +78,7 @@ ileak in 0 100p
 vinj inj_src 0 pwl(0 0 {{t_inj}} 0 {{t_inj+20n}} {{-dv_inj}})
 .include {injection}
 
-xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 vssd channel
 
 .save v(xch.shp_out)
 
