@@ -9,7 +9,7 @@ vss was at once the reference of the CSA input device and the return of every sw
 ## Fix
 Every block with drivers (bias, csa, shaper, disc and trim_dac) and the channel have a vssd pin, and the nmos of every driver and inverter has its source on vssd. Their bodies stay on vss, because the p-substrate is one node. vss carries the analog only and is meant to join the sensor's return at one point. The DAC dump switches stay on vss, since the sum of the unit currents into vss does not depend on the code. Every bench has its own vssd source at 0 V, and layout/draw.py draws the new net in both drawn blocks.
 
-The supply bench (benches/supply.sp) steps vssd by 10 mV at rest and divides the largest move of shp_out by the gain of the same run. On the schematic CSA and shaper with the extracted discriminator and DAC it gives:
+The supply bench (benches/supply.sp) steps vssd by 10 mV at rest and divides the largest move of shp_out by the gain of the same run. On commit 3833b48, with the schematic CSA and shaper and the extracted discriminator and DAC (`signoff sim signoff/subpix.toml supply` at each corner), it gives:
 
 | corner | vssd | vddd | vdd |
 |---|---|---|---|
