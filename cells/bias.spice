@@ -116,9 +116,7 @@ xnfr nfilt nfilt nbias_raw vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 xnf nbias nfilt nbias_raw vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ filter device, matched to the replica
 xcnf nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vss with the csa sink gates
 
-* Drivers return to vssd, so that their switching current stays off the analog vss. Their nmos
-* bodies stay on vss, because the p-substrate is one node.
-* settle drivers on vddd and vssd
+* settle drivers on vddd
 xsd1n settle_b settle vssd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xsd1p settle_b settle vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 xsd2n settle_on settle_b vssd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter

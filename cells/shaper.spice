@@ -26,9 +26,7 @@ xs2s c2s short_b inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.
 xs1l c1l long_on inn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on at 1.62 V with the source at agnd
 xs2l c2l long_on inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same ron x c as xs1l
 
-* Drivers return to vssd, so that their switching current stays off the analog vss. Their nmos
-* bodies stay on vss, because the p-substrate is one node.
-* select drivers on vddd and vssd
+* select drivers on vddd
 xps1n short_b peak_short vssd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xps1p short_b peak_short vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 xpl1n long_b peak_long vssd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
