@@ -1,11 +1,11 @@
 * supplies and references
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
+vvssd vssd 0 0
 vagnd agnd_src 0 {agnd_v}
 ragnd agnd_src agnd 1k
 vvth vth_a 0 {vth_v}
-vramp vth_src vth_a pwl(0 0 {t_ramp} 0 {t_ramp+20u} {-2*ramp_span} {t_ramp+40u} 0
-+ {t_ramp2} 0 {t_ramp2+20u} {-2*ramp_span} {t_ramp2+40u} 0)
+vramp vth_src vth_a pwl(0 0 {t_ramp} 0 {t_ramp+t_half} {ramp_height} {t_ramp+2*t_half} 0)
 rvth vth_src vth 1k
 iiref vdd iref 1u
 
@@ -46,6 +46,6 @@ vpeak_short peak_short_src 0 {vddd*short_on}
 rpeak_short peak_short_src peak_short 100
 
 * channel and co-simulated sequencer, in the build without a settle phase
-xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 vssd channel
 .include ../build/cosim/subpix_seq_model.inc
 .include sequencer_cosim.inc
