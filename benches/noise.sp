@@ -138,6 +138,7 @@ destroy all
 * that feed the input (the compensation device xlc and the pair's xkb) only part of their shot
 * noise. A first .noise compares their drain noise with the detector's full 2qI, which enters
 * at the same node, and a second adds the missing part through the shot generator beside them.
+* A device out of saturation can show more than 2qI, and then gets nothing added.
 foreach leak_case 100p 1n
   alterparam leak = $leak_case
   alterparam shot_extra = 0
@@ -155,10 +156,15 @@ foreach leak_case 100p 1n
   let s_kb = "onoise.m.xch.xcsa.xkb.msky130_fd_pr__nfet_01v8.id"
   let k_lc = (s_lc[shot_point] / s_det)^2 * $leak_case / $i_lc
   let k_kb = (s_kb[shot_point] / s_det)^2 * $leak_case / $i_kb
-  let missing = (1 - k_lc) * $i_lc + (1 - k_kb) * $i_kb
-  if missing < 0
-    let missing = 0
+  let missing_lc = (1 - k_lc) * $i_lc
+  let missing_kb = (1 - k_kb) * $i_kb
+  if missing_lc < 0
+    let missing_lc = 0
   end
+  if missing_kb < 0
+    let missing_kb = 0
+  end
+  let missing = missing_lc + missing_kb
   echo "i_lc_$leak_case = $i_lc" >> noise.txt
   echo "i_kb_$leak_case = $i_kb" >> noise.txt
   echo "shot_fraction_lc_$leak_case = $&k_lc" >> noise.txt
