@@ -46,8 +46,8 @@ vinj inj_src 0 0
 .include injection.inc
 
 * channel wired as in the channel cell, with its loops broken
-xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 bias
-xcsa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd 0 csa
+xbias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast kdiv2 kdiv3 vdd vddd 0 bias
+xcsa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast kdiv2 kdiv3 vdd vddd 0 csa
 xshaper csa_out shp_out shp_fb agnd ib_shp peak_long peak_short vdd vddd 0 shaper
 xdisc shp_out vth agnd cal trim_node ped_node disc_out ib_disc vdd vddd 0 disc
 xdac trim4 trim3 trim2 trim1 trim0 cal trim_node ped_node ib_dac vdd vddd 0 trim_dac

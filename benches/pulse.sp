@@ -57,8 +57,8 @@ vvdd_copy vdd_copy 0 {vdd*copy_on}
 iiref_copy vdd_copy iref_copy {1u*copy_on}
 cdet_copy in_copy 0 130f
 ileak_copy in_copy 0 {100p*copy_on}
-xbias_copy iref_copy 0 shp_copy disc_copy dac_copy nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy ikrum_fast_copy vdd_copy vdd_copy 0 bias
-xcsa_copy in_copy in_copy csa_out_copy csa_out_copy agnd coarse 0 nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy ikrum_fast_copy vdd_copy vdd_copy 0 csa
+xbias_copy iref_copy 0 shp_copy disc_copy dac_copy nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy ikrum_fast_copy kdiv2_copy kdiv3_copy vdd_copy vdd_copy 0 bias
+xcsa_copy in_copy in_copy csa_out_copy csa_out_copy agnd coarse 0 nbias_copy pbias_copy ncasc_copy pcasc_copy ikrum_copy ikrum_half_copy ikrum_fast_copy kdiv2_copy kdiv3_copy vdd_copy vdd_copy 0 csa
 xshp_copy shp_copy shp_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdisc_copy disc_copy disc_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_copy dac_copy dac_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78

@@ -1,4 +1,4 @@
-.subckt bias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss
+.subckt bias iref settle ib_shp ib_disc ib_dac nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast kdiv2 kdiv3 vdd vddd vss
 
 * reference diode
 xnref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit, long l for matching
@@ -26,11 +26,11 @@ xpnc ncasc pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 xnnc1 ncasc ncasc ncasc_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper diode of the stack
 xnnc2 ncasc_mid ncasc_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower diode of the stack
 
-* krummenacher current from subthreshold dividers, 1/60 then 1/64 twice
+* krummenacher current from subthreshold dividers, 1/60 then 1/16
 xkn1a kdiv1 iref kn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, w/l 1/60 of the reference, 17 nA
 xkn1b kn1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half, l=20 has no valid bin at slow_cold
 
-* divide by 64: eight parallel units into eight series units
+* divide by 16: eight parallel units into two series units
 xkp1d0 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp1d1 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp1d2 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
@@ -39,14 +39,8 @@ xkp1d4 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xkp1d5 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp1d6 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp1d7 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
-xkp2s0 ks2_1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
-xkp2s1 ks2_2 kdiv1 ks2_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
-xkp2s2 ks2_3 kdiv1 ks2_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
-xkp2s3 ks2_4 kdiv1 ks2_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
-xkp2s4 ks2_5 kdiv1 ks2_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
-xkp2s5 ks2_6 kdiv1 ks2_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
-xkp2s6 ks2_7 kdiv1 ks2_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
-xkp2s7 kdiv2 kdiv1 ks2_7 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 450 pA
+xkp2s0 ks2_1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 1.1 nA at tt
+xkp2s1 kdiv2 kdiv1 ks2_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit, 1.1 nA at tt
 xkn2d0 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkn2d1 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkn2d2 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
@@ -56,29 +50,27 @@ xkn2d5 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xkn2d6 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkn2d7 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 
-* tail sink of the krummenacher pair and its copy, 7 pA each
-xkn3s0 ikrum kdiv2 ks3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn3s1 ks3_1 kdiv2 ks3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn3s2 ks3_2 kdiv2 ks3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn3s3 ks3_3 kdiv2 ks3_4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn3s4 ks3_4 kdiv2 ks3_5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn3s5 ks3_5 kdiv2 ks3_6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn3s6 ks3_6 kdiv2 ks3_7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn3s7 ks3_7 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s0 kdiv3 kdiv2 ks4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s1 ks4_1 kdiv2 ks4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s2 ks4_2 kdiv2 ks4_3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s3 ks4_3 kdiv2 ks4_4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s4 ks4_4 kdiv2 ks4_5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s5 ks4_5 kdiv2 ks4_6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s6 ks4_6 kdiv2 ks4_7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xkn4s7 ks4_7 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
+* tail sink of the krummenacher pair, fine range; the csa adds nine more units in the coarse range
+xkn3 ikrum kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one kdiv2 unit, 134 pA at tt
 
-* ikrum/2 source, one unit against a two-unit diode
+* sink of the ikrum/2 diode, four tail units
+xkn4a kdiv3 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkn4b kdiv3 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkn4c kdiv3 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkn4d kdiv3 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+
+* ikrum/2 source, one unit against a nine-unit diode that carries four tail units; nine rather
+* than eight, because the four sit at a larger drain voltage than the tail and give 12% more
 xkp3d0 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp3d1 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
-xkp4 ikrum_half kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
-
+xkp3d2 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkp3d3 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkp3d4 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkp3d5 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkp3d6 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkp3d7 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkp3d8 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkp4 ikrum_half kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit, 67 pA at tt
 
 * Gate-line filters of the csa. The mirrors would otherwise copy the noise of the bias diodes
 * into the input branch 19 times over. Each filter is an nmos in weak inversion, held by a replica
@@ -126,22 +118,6 @@ xsd2p settle_on settle_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 * the lines have settled, so they leak nothing into the filtered lines when open.
 xspf pbias settle_on pbias_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, 0.1 mV of charge on 1.9 pF
 xsnf nbias settle_on nbias_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-
-* Hold of kdiv3 while settle is high. A copy of the kdiv2 diode sinks about 64 Ikrum, always on,
-* through three short diode units whose level matches kdiv3 within 20 mV over the corners (w=1
-* like the kdiv3 units, because wide pmos sit 70 mV off). The pass switch joins them.
-xkh0 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a kdiv2 diode unit, 56 pA
-xkh1 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
-xkh2 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
-xkh3 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
-xkh4 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
-xkh5 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
-xkh6 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
-xkh7 hold kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy unit
-xkhd0 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold diode unit, short so that hold settles in about 0.1 ms
-xkhd1 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold diode unit, short so that hold settles in about 0.1 ms
-xkhd2 hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold diode unit, short so that hold settles in about 0.1 ms
-xkhs kdiv3 settle_b hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass switch, kdiv3 sits 0.6 to 0.9 V above vss
 
 * tail of the fast pair: a small part always on, the rest only while settle is high
 xkta ikrum_fast iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 120 nA, an eighth of the reference

@@ -1,4 +1,4 @@
-.subckt csa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast vdd vddd vss
+.subckt csa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast kdiv2 kdiv3 vdd vddd vss
 
 * input device and fold
 xin fold in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.5 uA at gm/id 21, cgs near a third of the detector side
@@ -42,6 +42,34 @@ xka ikrum_half krum_in ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0
 xkb fb agnd ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns ikrum/2 of discharge into fb
 xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage compensation, 0 to 2 nA in weak inversion
 xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets how long the start-up takes after settle
+
+* Coarse range: nine more units of the tail and of the ikrum/2 source, so that the larger Cf
+* returns with the time constant of the fine range. They are w=1 units like those in the bias,
+* because a wide nmos gives more and a wide pmos far less than its width. The tail units are
+* switched at their drain, because their junctions on ikrum would put the pair's tail pole near
+* the loop crossover. The ikrum/2 units are switched at their gate, because an off switch in
+* series would leak into ikrum_half.
+xkct0 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct1 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct2 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct3 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct4 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct5 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct6 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct7 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkct8 kctd kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+xkcts ikrum range kctd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small junction on ikrum, l=0.5 for its off leakage
+xkch0 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch1 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch2 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch3 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch4 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch5 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch6 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch7 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkch8 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
+xkchp kch range_b kdiv3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xkchu kch range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate off in the fine range
 
 * Fast start of the compensation while settle is high. The pair turns csa_out into a sink
 * current into a diode about 840 times the compensation device, and ikrum_half is joined to it,
