@@ -1,7 +1,8 @@
 .subckt csa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast kdiv2 kdiv3 vdd vddd vss
 
 * input device and fold
-xin fold in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.5 uA at gm/id 21, cgs near a third of the detector side
+xin ind in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.5 uA at gm/id 21, cgs near a third of the detector side
+xinc fold ncasc ind vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the input drain against vdd, because the fold node follows vdd with pcasc
 xtop1 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 4.75 uA, half of the source, sized for 0.15 V across it
 xtop2 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 4.75 uA
 xpcas out pcasc fold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA fold current, wide for headroom
@@ -9,7 +10,7 @@ xncas out ncasc nsink vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xnsink nsink nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, four bias units
 
 * output load for the loop crossover
-xcl out vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, sets the coarse-range crossover below the fold pole at slow_cold
+xcl out vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.18 pF, sets the coarse-range crossover below the fold pole at slow_cold
 
 * feedback capacitors
 xcff fb out sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5 fF fine
@@ -17,7 +18,7 @@ xcfc plate out sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 fF coarse
 
 * range switches; the coarse plate is shorted to out in the fine range so that it carries no charge
 xrn plate range fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, small charge on fb
-xrp plate range_b fb vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xrp plate range_b fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 xhn plate range_b out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold switch
 xhp plate range out vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold switch
 
@@ -40,7 +41,7 @@ xdsf csa_out vdd sky130_fd_pr__diode_pw2nd_05v5 area=159 perim=50.4 rs_int=0
 * krummenacher feedback; the channel ties krum_in to csa_out, and the loop bench breaks it there
 xka ikrum_half krum_in ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pair; a longer or stacked device delays the proportional half at picoamps, l=8 keeps the tail 0.15 V below fb at fast_hot
 xkb fb agnd ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns ikrum/2 of discharge into fb
-xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage compensation, 0 to 2 nA in weak inversion
+xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage compensation, 0 to 2.7 nA in weak inversion; narrow for a small drain junction to vdd on fb
 xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets how long the start-up takes after settle
 
 * Coarse range: nine more units of the tail and of the ikrum/2 source, so that the larger Cf
@@ -68,8 +69,8 @@ xkch5 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xkch6 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
 xkch7 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
 xkch8 ikrum_half kch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ikrum/2 unit
-xkchp kch range_b kdiv3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xkchu kch range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate off in the fine range
+xkchp kch range_b kdiv3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, because a short switch leaks 650 pA into kdiv3 at fast_hot
+xkchu kch range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate off in the fine range, long for the same leakage in the coarse range
 
 * Fast start of the compensation while settle is high. The pair turns csa_out into a sink
 * current into a diode about 840 times the compensation device, and ikrum_half is joined to it,
