@@ -20,6 +20,7 @@ xppb pbias_raw pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 * pmos cascode line
 xnpc pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
 xppc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low w/l sets vsg of the cascode plus the source's headroom
+xcpc vdd pcasc sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vdd, so that the fold node still follows vdd; with the diode's 1 MOhm it cuts the line's noise above 80 kHz
 
 * nmos cascode line
 xpnc ncasc pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
@@ -30,7 +31,7 @@ xnnc2 ncasc_mid ncasc_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.5
 xkn1a kdiv1 iref kn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, w/l 1/60 of the reference, 17 nA
 xkn1b kn1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half, l=20 has no valid bin at slow_cold
 
-* divide by 16: eight parallel units into two series units
+* divide by 16: eight parallel units into two series units, then into thirteen diode units
 xkp1d0 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp1d1 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp1d2 kdiv1 kdiv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
@@ -52,9 +53,11 @@ xkn2d7 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xkn2d8 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkn2d9 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkn2d10 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkn2d11 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+xkn2d12 kdiv2 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 
 * tail sink of the krummenacher pair, fine range; the csa adds nine more units in the coarse range
-xkn3 ikrum kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one kdiv2 unit, 134 pA at tt
+xkn3 ikrum kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one kdiv2 unit, 83 pA at tt
 
 * sink of the ikrum/2 diode, four tail units
 xkn4a kdiv3 kdiv2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
@@ -73,7 +76,7 @@ xkp3d5 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xkp3d6 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp3d7 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 xkp3d8 kdiv3 kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
-xkp4 ikrum_half kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit, 67 pA at tt
+xkp4 ikrum_half kdiv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit, 42 pA at tt
 
 * Gate-line filters of the csa. The mirrors would otherwise copy the noise of the bias diodes
 * into the input branch 19 times over. Each filter is an nmos in weak inversion, held by a replica

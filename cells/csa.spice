@@ -39,9 +39,9 @@ xsfs csa_out nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.
 xdsf csa_out vdd sky130_fd_pr__diode_pw2nd_05v5 area=159 perim=50.4 rs_int=0
 
 * krummenacher feedback; the channel ties krum_in to csa_out, and the loop bench breaks it there
-xka ikrum_half krum_in ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pair; a longer or stacked device delays the proportional half at picoamps, l=8 keeps the tail 0.15 V below fb at fast_hot
+xka ikrum_half krum_in ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pair; a longer or stacked device delays the proportional half at picoamps, l=8 keeps the tail 0.12 V below fb at fast_hot
 xkb fb agnd ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns ikrum/2 of discharge into fb
-xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage compensation, 0 to 2.7 nA in weak inversion; narrow for a small drain junction to vdd on fb
+xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage compensation, 0 to 2.7 nA in weak inversion
 xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets how long the start-up takes after settle
 
 * Coarse range: nine more units of the tail and of the ikrum/2 source, so that the larger Cf
@@ -90,17 +90,9 @@ xkfx ikrum_half settle_on ikrum_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 a
 
 * Damping of the compensation loop with settle low. kfo follows krum_in inverted at about unit
 * gain, so this capacitor adds to ikrum_half a step proportional to csa_out, and the compensation
-* device turns it into a current that grows with the leakage as its transconductance does. Without
-* it the loop's damping falls as the square root of the leakage.
-xcd kfo ikrum_half sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF; 4 fF left 53 deg at 1 nA at ss, -40 C, 1.62 V with low R and C
-
-* The coarse range's ten times larger Cf needs about five times the damping. The extra capacitor
-* keeps one plate on ikrum_half and switches the other, so that no switch junction leaks into
-* that node: to kfo in the coarse range, to vdd in the fine range, where it adds to Cg.
-xcd2 kcd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 16 fF, coarse-range margin of 58 deg or more
-xcdn kcd range kfo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, kfo swings by millivolts at kilohertz
-xcdp kcd range_b kfo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, kfo is near 0.8 V at slow_cold
-xcdf kcd range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the plate at vdd in the fine range
+* device turns it into a current that grows with the leakage as its transconductance does. With
+* Ikrum/2 scaled with Cf the coarse range needs no more than this.
+xcd kfo ikrum_half sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF, 2.6 deg of margin at 1 nA in the fine range at tt
 
 * settle drivers on vddd
 xsd1n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
