@@ -20,7 +20,6 @@ xppb pbias_raw pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 * pmos cascode line
 xnpc pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
 xppc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low w/l sets vsg of the cascode plus the source's headroom
-xcpc vdd pcasc sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vdd, so that the fold node still follows vdd; with the diode's 1 MOhm it cuts the line's noise above 80 kHz
 
 * nmos cascode line
 xpnc ncasc pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA

@@ -42,7 +42,7 @@ xdsf csa_out vdd sky130_fd_pr__diode_pw2nd_05v5 area=159 perim=50.4 rs_int=0
 xka ikrum_half krum_in ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pair; a longer or stacked device delays the proportional half at picoamps, l=8 keeps the tail 0.12 V below fb at fast_hot
 xkb fb agnd ikrum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns ikrum/2 of discharge into fb
 xlc fb ikrum_half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage compensation, 0 to 2.7 nA in weak inversion
-xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets how long the start-up takes after settle
+xcg vdd ikrum_half sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, keeps the compensation current still during a pulse; its ikrum_half mode, C nUt over Ileak + Ikrum/2, sets the start-up after settle, 0.5 ms at 0 nA
 
 * Coarse range: nine more units of the tail and of the ikrum/2 source, so that the larger Cf
 * returns with the time constant of the fine range. They are w=1 units like those in the bias,
@@ -92,7 +92,7 @@ xkfx ikrum_half settle_on ikrum_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 a
 * gain, so this capacitor adds to ikrum_half a step proportional to csa_out, and the compensation
 * device turns it into a current that grows with the leakage as its transconductance does. With
 * Ikrum/2 scaled with Cf the coarse range needs no more than this.
-xcd kfo ikrum_half sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF, 2.6 deg of margin at 1 nA in the fine range at tt
+xcd kfo ikrum_half sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF, for the margin at 1 nA with the smaller Cg
 
 * settle drivers on vddd
 xsd1n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
