@@ -7,7 +7,7 @@ xtop1 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=7
 xtop2 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 4.75 uA
 xpcas out pcasc fold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA fold current, wide for headroom
 xncas out ncasc nsink vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA cascode
-xnsink nsink nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, four bias units
+xnsink nsink nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2.2 uA, w/l of three bias units at l=4 for a third of the 1/f noise of four at l=2
 
 * output load for the loop crossover
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.18 pF, sets the coarse-range crossover below the fold pole at slow_cold
