@@ -1,8 +1,8 @@
 .subckt csa in fb csa_out krum_in agnd coarse settle nbias pbias ncasc pcasc ikrum ikrum_half ikrum_fast kdiv2 kdiv3 vdd vddd vss
 
 * input device and fold
-xin ind in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.5 uA at gm/id 21, cgs near a third of the detector side
-xinc fold ncasc ind vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the input drain against vdd, because the fold node follows vdd with pcasc
+xin ind in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.4 uA at gm/id 21, cgs near a third of the detector side; lvt for about a third of the 1/f noise
+xinc fold ncasc ind vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the input drain on ncasc, because the fold node follows vdd with pcasc
 xtop1 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 4.75 uA, half of the source, sized for 0.15 V across it
 xtop2 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 4.75 uA
 xpcas out pcasc fold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA fold current, wide for headroom
@@ -29,8 +29,8 @@ xi2n range range_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xi2p range range_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
 * source follower in its own p-well, body to source
-xsf vdd out csa_out csa_out sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 2.5 uA deep in weak inversion, 1/gm below 10% of r1
-xsfs csa_out nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA, five bias units
+xsf vdd out csa_out csa_out sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 3.5 uA deep in weak inversion, 1/gm below 10% of r1
+xsfs csa_out nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3.5 uA, six bias units, because the compensation loop lifts the output resistance near 50 kHz
 
 * The follower well is 8 fingers of 10 um in a p-well of 12.2 by 13 um with its tap ring,
 * over a deep n-well on vdd. The kit's pw2nd_05v5 junction is 1.35 fF/um2 against 0.39 fF/um2
