@@ -7,18 +7,17 @@ After power-up reset the sequencer asserts settle for a fixed count and then wai
 | part | cell | while settle is high | with settle low |
 |---|---|---|---|
 | filter bypass xspf, xsnf | bias | pbias joined to pbias_raw, nbias to nbias_raw | open, no voltage across either switch |
-| kdiv3 hold xkh*, xkhd*, xkhs | bias | kdiv3 joined to hold, a node sunk by a copy of the kdiv2 diode (about 64 Ikrum) through three w=1 um, l=0.5 um diode units | pass switch open, hold kept at its level |
 | fast pair xkfa, xkfb with its tails xkta, xktb | csa, bias | csa_out against agnd steers up to 2 uA (xkta 120 nA and xktb 1.875 uA through its switch xkts) into the diode xkfd (w/l 840 times that of xlc), and ikrum_half is joined to that diode through xkfs | xkfs open, then xkts one inverter later; xkta stays on, so that kfo sits near ikrum_half and xkfs is off by its whole gate overdrive |
 | dummy xkfx | csa | | takes back the charge of xkfs at release |
 | settle drivers xsd* | bias, csa | two inverters on vddd a cell | |
 
-The fast pair is a proportional drive: the compensation current follows csa_out through the diode, so the CSA is the only integrator in the loop and nothing winds up while csa_out sits on a rail. The diode holds ikrum_half at a low impedance, which puts the pole of the ikrum_half node above the loop crossover. Its largest compensation current is the tail over the diode ratio. With a tail of 120 nA that was about 290 pA at tt, which left the CSA railed through the whole settle phase at 1 nA (doc/failures/startup-fast-start-range.md), so the tail is 2 uA while settle is high. The pair is skewed, one lvt unit on csa_out against eight on agnd, so that it balances between 100 pA and 1 nA of compensation: during the settle phase csa_out rests 35 mV (tt), 46 mV (slow_cold) and 14 mV (fast_hot) below its settled level at 100 pA, and 91 mV above it at 1 nA and tt. With settle high the tail node sits at 84 mV at slow_cold (145 mV at tt, 200 mV at fast_hot), so at slow_cold the 2 uA tail runs in triode and gives less. The main pair takes over from these levels at release. The remaining offset of csa_out decays after release with the ikrum_half mode, tau = Cg nUt / (Ileak + Ikrum/2), which is why Cg was lowered from 1.9 pF to 1 pF. A floating kfo rises to vdd after release, and xkfs then leaks tens of pA into ikrum_half at fast_hot, which is why xkta is never cut.
+The fast pair is a proportional drive: the compensation current follows csa_out through the diode, so the CSA is the only integrator in the loop and nothing winds up while csa_out sits on a rail. The diode holds ikrum_half at a low impedance, which puts the pole of the ikrum_half node above the loop crossover. Its largest compensation current is the tail over the diode ratio. With a tail of 120 nA that was about 290 pA at tt, which left the CSA railed through the whole settle phase at 1 nA (doc/failures/startup-fast-start-range.md), so the tail is 2 uA while settle is high. The pair is skewed, one lvt unit on csa_out against eight on agnd, so that it balances between 100 pA and 1 nA of compensation. The compensation at 100 pA is the leakage plus Ikrum/2 (42 pA at tt), and during the settle phase csa_out rests 9.5 mV (tt), 8.3 mV (slow_cold) and 8.4 mV (fast_hot) below its settled level at 100 pA, and 47 mV below it at 0 nA and tt. With settle high the tail node sits at 84 mV at slow_cold (145 mV at tt, 200 mV at fast_hot), so at slow_cold the 2 uA tail runs in triode and gives less. The main pair takes over from these levels at release. The remaining offset of csa_out decays after release with the ikrum_half mode, tau = Cg nUt / (Ileak + Ikrum/2), which is why Cg was lowered from 1.9 pF to 1 pF and then to 0.6 pF. At 0 nA only Ikrum/2 moves ikrum_half, about 0.5 ms with 0.6 pF at tt. A floating kfo rises to vdd after release, and xkfs then leaks tens of pA into ikrum_half at fast_hot, which is why xkta is never cut.
 
-ikrum_half and kdiv3 gain pmos junctions to vdd only, and no nmos drain, because ngspice's gmin of 1e-12 S on a junction is about 1 pA on nodes that carry 3 to 7 pA. The junctions of xkfs and xkfx shift the operating point of csa_out by this artefact (to 0.607 V at tt), and the start-up bench judges against the operating point of the same circuit.
+kdiv3 needs no help: its diode carries four tail units (about 375 pA at tt) and reaches its level within the settle phase. ikrum_half and kdiv3 gain pmos junctions to vdd only, and no nmos drain, because ngspice's gmin of 1e-12 S on a junction is about 1 pA on nodes that carry 3 to 7 pA. The junctions of xkfs and xkfx shift the operating point of csa_out by this artefact (to 0.607 V at tt), and the start-up bench judges against the operating point of the same circuit.
 
 The follower well (p-well under xsf, body at csa_out) sits in a deep n-well on vdd and is modelled by sky130_fd_pr__diode_pw2nd_05v5 with 159 um2 and 50.4 um (8 fingers of 10 um). Its series resistance is set to zero (rs_int=0), because the picosecond node it adds stops the supply-ramp transient.
 
-Scratch transients of the channel with settle driven by a source (no sequencer, 100 pA, 10 us supply ramp, settle released at 1.5 ms, corners from the kit's tt, ss at 1.62 V and -40 C, ff at 1.98 V and 85 C) put csa_out within 0.32 mV (10 e-) of its operating point for good after 2.88 ms (tt), 3.55 ms (ss) and 3.13 ms (ff). With settle released at 0.75 ms the fast loop had not yet reached its level at ss, and csa_out swung by up to 280 mV after release.
+For the first fast start, scratch transients of the channel with settle driven by a source (no sequencer, 100 pA, 10 us supply ramp, settle released at 1.5 ms, corners from the kit's tt, ss at 1.62 V and -40 C, ff at 1.98 V and 85 C) put csa_out within 0.32 mV (10 e-) of its operating point for good after 2.88 ms (tt), 3.55 ms (ss) and 3.13 ms (ff). With settle released at 0.75 ms the fast loop had not yet reached its level at ss, and csa_out swung by up to 280 mV after release.
 
 ## Sequencer counts
 
@@ -27,7 +26,7 @@ Scratch transients of the channel with settle driven by a source (no sequencer, 
 | product (rtl defaults) | 3,000 cycles (1.5 ms) | 9,000 cycles (4.5 ms) | 16 cycles (8 us) | 3 cycles (1.5 us) |
 | benches from the operating point (make cosim) | none, settle never rises | 16 cycles (8 us) | 16 cycles | 3 cycles |
 
-The clock is 2 MHz. A start pulse counts only in idle, where it starts the short wait without settle. The long count leaves about 1 ms after the slowest settling of the scratch runs above.
+The clock is 2 MHz. A start pulse counts only in idle, where it starts the short wait without settle. The long count is kept with the Krummenacher current of commit 340a926. At 100 pA csa_out and shp_out are last outside their band at 1.53 to 1.72 ms at the three corners, about 2.8 ms ahead of the first decision, and at 0 nA and tt at 4.08 ms, 0.45 ms ahead of it.
 
 ## Start-up bench
 
@@ -86,5 +85,11 @@ All figures are from the schematic CSA, bias and shaper, with the discriminator 
 | `make startup-0na`, this design | tt | -53.64 us as printed (a miss). csa_out is 56.6 mV (1,760 e-) below its settled level at the first decision and 0.064 mV (0.8 e-) on shp_out; its deficit falls from 104 mV at 2.5 ms to 71 mV at 3.5 ms and 57 mV at 4.5 ms. Listed in signoff/pending |
 | `make crossings CROSSING_BENCHES=startup JOBS=3` on commit af8f042 (6 fF, peaking select of the production test) | the six crossings | met at five, 456.5 (slow_cold) to 1,273.5 us (ss_cold_low_rc); no figure at ff_hot_high_rc, where d_cosim stopped with a time reversal at the first clock edge after reset release (doc/failures/bench-cosim-time-reversal.md) |
 | `signoff run signoff/subpix.toml` on commit af8f042 | tt, slow_cold, fast_hot | see the README and the datasheet |
+| `signoff sim signoff/subpix.toml startup --corner C` for C = tt, slow_cold, fast_hot, Krummenacher current of 134 pA (commit 72695b0 with the input cascode, before the lvt input) | tt | 2,899.2 us, last outside 1,633.8 us |
+| the same, design between commits 467476b and c1ae105 (narrow xlc, w=0.42 um, l=1.7 um) | tt, slow_cold | tt gave no figure: d_cosim stopped with a time reversal at the first clock edge after reset release (20.05 us), twice with small changes of other devices. slow_cold 1,303.4 us, last outside 3,229.7 us, because the narrow xlc moved the fast pair's balance to 62 mV below the settled level. xlc went back to w=1 um, l=4 um, and tt then gave 2,265.3 us |
+| the same, commit c1ae105 (Ikrum/2 42 pA, Cg 1 pF, 2 pF on pcasc) | tt, slow_cold, fast_hot | 2,135.1 us and 1,977.1 us; fast_hot gave no figure, a time reversal at 20.05 us. Without the pcasc capacitor fast_hot gave 2,306.7 us, and the capacitor was removed |
+| `signoff sim signoff/subpix.toml startup --corner tt -D startup_leakage=0n` (the command of `make startup-0na`, without its build step), commit c1ae105 | tt | -53.68 us as printed (a miss). csa_out rests 47.3 mV below its settled level in the settle phase and is 1.22 mV (35 e-) below it at the first decision, falling with a time constant of about 0.86 ms (Cg 1 pF) |
+| `signoff sim signoff/subpix.toml startup --corner C`, commit 340a926 (Ikrum/2 42 pA, Cg 0.6 pF, xcd 10 fF, follower at six units) | tt, slow_cold, fast_hot | 2,814.5, 2,831.3 and 3,000.8 us; last outside 1,718.5, 1,701.8 and 1,532.3 us; shp_out gain 85.85, 68.01 and 109.64 uV/e-, csa_out gain 35.05, 27.80 and 44.73 uV/e-. About 3 min wall a corner |
+| the commands of `make startup-0na` and `make startup-1na` without their build step (`-D startup_leakage=0n`, `1n`), commit 340a926 | tt | 0 nA: met, 449.2 us, last outside 4,083.8 us; csa_out is 0.17 mV (5 e-) from its level at the first decision. 1 nA: met, 2,731.0 us, last outside 1,802.0 us |
 
-The miss at 0 nA and the crossing without a figure are listed in signoff/pending with these figures. The bench's time at its slowest corner in CI is given in the README with the CI run.
+The crossing without a figure is listed in signoff/pending with these figures. The 0 nA case is met from commit 7f08329 on (448.1 us at tt), and the co-simulation's time reversal at the first clock edge after reset release has shown that a small change anywhere in the front end can decide whether a corner runs through. The bench's time at its slowest corner in CI is given in the README with the CI run.

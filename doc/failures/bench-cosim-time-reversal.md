@@ -13,3 +13,6 @@ The transient rejected a step that had already carried the Icarus simulation to 
 
 ## Fix
 None yet. The crossing stays in signoff/pending with this record. The three sign-off corners and the other five crossings run through.
+
+## Seen again at tt and fast_hot
+While the Krummenacher current was raised, the start-up bench stopped the same way at 20.05 us at tt (xlc narrowed to w=0.42 um, l=1.7 um, and again with the output load or the input cascode changed by a few percent) and at fast_hot (2 pF from pcasc to vdd, with or without the coarse damping capacitor). The sequencer raises cal on that edge. Each time the design without that change ran through at the same corner, so xlc stayed at w=1 um, l=4 um and the pcasc capacitor was dropped. The start-up records in doc/startup.md name the runs. Nothing here mends the fault itself: a change anywhere in the front end can bring it back at some corner.
