@@ -18,11 +18,11 @@ xnpb pbias_raw iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xppb pbias_raw pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA pmos unit of the csa sources
 
 * pmos cascode line
-xnpc pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA, four times the area for the 1/f noise on pcasc
+xnpc pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 uA, four times the unit area for the 1/f noise on pcasc
 xppc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low w/l sets vsg of the cascode plus the source's headroom
 
 * nmos cascode line
-xpnc ncasc pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.75 uA, three times the old line, because ncasc also holds the input device's drain and its noise reaches the input
+xpnc ncasc pbias_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.75 uA, because ncasc also holds the input device's drain and its noise reaches the input
 xnnc1 ncasc ncasc ncasc_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ upper diode of the stack
 xnnc2 ncasc_mid ncasc_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lower diode of the stack
 
