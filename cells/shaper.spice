@@ -3,9 +3,31 @@
 * input network
 xr1a shp_in r1mid vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 120 kOhm
 xr1b r1mid r1end vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 120 kOhm
-xc1 r1end inn sky130_fd_pr__cap_mim_m3_1 w=37.8 l=37.8 $ 2.88 pF, tau1 with r1 and the follower
-xc1s r1end c1s sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ 0.63 pF, cut by peak_short
-xc1l r1end c1l sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.84 pF, joined by peak_long
+xc1 r1end inn sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5 $ 2.54 pF, tau1 with r1 and the follower, 12% below the design without the pole-zero
+xc1s r1end c1s sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 0.56 pF, cut by peak_short
+xc1l r1end c1l sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ 0.74 pF, joined by peak_long
+
+* Pole-zero of the CSA's return: a copy of the Krummenacher pair, scaled by C1/Cf, sources
+* gm (r1end - agnd) into inn, which puts a zero at gm/C1 on the return pole Cf/gm_krum. Both are
+* weak-inversion pairs fed from iref, so the zero follows the return over temperature and the
+* two saturate alike on large hits. The tail legs follow the peaking select like C1.
+xzn z_ref nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 105 nA, same l as xnd
+xzr1 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of four tail units, so the tail copies it by count
+xzr2 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
+xzr3 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
+xzr4 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
+xzt1 z_tail z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail unit, 35 nA at tt
+xzt2 z_tail z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail unit, two for xc1
+xzts1 z_ts1 z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half unit in two, for xc1s
+xzts2 z_ts z_ref z_ts1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half unit in two
+xztl1 z_tl1 z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.6 unit in two, for xc1l
+xztl2 z_tl z_ref z_tl1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.6 unit in two
+xzss z_ts peak_short z_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off with peak_short
+xzsl z_tl long_b z_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on with peak_long
+xza z_d r1end z_tail z_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, like the Krummenacher pair
+xzb inn agnd z_tail z_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xza
+xzd z_d z_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xzm inn z_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 
 * feedback network
 xr2a shp_fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=215 $ 216 kOhm of 1.73 MOhm
@@ -44,7 +66,7 @@ xno shp_out nb vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38
 * First stage, an lvt nmos pair at agnd in its own p-well with the body at the tail. The regular
 * nfet needs 0.545 V of gate-source voltage at slow_cold and leaves the tail sink in triode.
 xm1 d1 inn tail tail sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6 $ 0.5 uA in weak inversion
-xm2 o1 agnd tail tail sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6 $ matched to xm1
+xm2 o1 hold tail tail sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6 $ matched to xm1, its gate at the baseline holder
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long l for gain
 xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 
@@ -58,5 +80,24 @@ xdpw tail vdd sky130_fd_pr__diode_pw2nd_05v5 area=166 perim=56 rs_int=0
 xm5 shp_out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ 1.1 uA, 2.2 times the load unit for zero systematic offset
 xcc o1 comp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF miller, gbw near 5 MHz
 xrz comp shp_out vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, moves the miller zero into the left half plane near the output pole
+
+* Baseline holder. A slow loop servoes the baseline of shp_out to agnd through the reference of
+* the first stage (hold). The preamplifier drives xbe, whose sink from hold grows exponentially
+* while shp_out sits above agnd and vanishes during a pulse, so a pulse pulls hold back up only
+* by the constant source xbps. xbl caps the sink, and xbr with xbrl copy the sink at balance
+* into the source, so that the loop rests with shp_out at agnd plus the preamplifier's offset.
+xbt bh_tail ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA tail
+xba bh_d shp_out bh_tail bh_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, 2 mV offset sigma
+xbb bh_out agnd bh_tail bh_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xba
+xbd bh_d bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror load; lvt puts xbe near 65 pA, short l keeps the output pole near 1 us
+xbm bh_out bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror load
+
+xbe hold bh_out bh_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 65 pA at balance at tt, a copy of the load at a thousandth of its current
+xbl bh_s bh_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ caps the sink on the baseline side
+xbr bh_p bh_d bh_rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of xbe at balance
+xbrl bh_rs bh_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xbl
+xbpd bh_p bh_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the copy
+xbps hold bh_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source of hold, the pull during pulses
+xchold hold agnd sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ 0.6 pF, loop crossover near 9 kHz
 
 .ends shaper
