@@ -71,6 +71,8 @@ def recovery_case(name, hit_e, delays):
 RATE_CASES = (
     ("rest_100k", 100e3, 1, 0.0, 100),
     ("steady_100k", 100e3, 2, 1e-3, 100),
+)
+SWEEP_CASES = (
     ("steady_50k", 50e3, 3, 1e-3, 50),
     ("steady_200k", 200e3, 4, 1e-3, 200),
 )
@@ -223,8 +225,12 @@ def recovery_figures(run, cases):
     return figures
 
 
-def rate_cases():
-    return [rate_case(name, rate, seed, settle, count) for name, rate, seed, settle, count in RATE_CASES]
+def rate_cases(table=RATE_CASES):
+    return [rate_case(name, rate, seed, settle, count) for name, rate, seed, settle, count in table]
+
+
+def sweep_cases():
+    return rate_cases(SWEEP_CASES)
 
 
 def recovery_cases():
@@ -239,6 +245,7 @@ def recovery_cases():
 
 BENCHES = {
     "rate": ("Subpix count rate: Poisson 1,000 e- pulses at a fixed trim code", rate_cases, rate_figures),
+    "rate_sweep": ("Subpix count rate at 50 and 200 kcps", sweep_cases, rate_figures),
     "recovery": ("Subpix recovery: 1,000 e- pulses after a 3,000 e- and a 30,000 e- hit", recovery_cases,
                  recovery_figures),
 }

@@ -1,0 +1,58 @@
+# Count rate and recovery
+
+The CSA returns each pulse through its Krummenacher pair in about 3.3 us (fine range, tt). Two additions to the shaper keep the channel counting at a steady flux: a pole-zero that cancels the CSA's return, and a slow one-sided holder that keeps the baseline of shp_out at agnd. Both sit in cells/shaper.spice and leave its ports unchanged.
+
+## Pole-zero
+
+A copy of the Krummenacher pair, scaled by C1/Cf, compares r1end with agnd and sources gm (r1end - agnd) into inn. This adds a zero at gm/C1 to the input network, which cancels the CSA's return pole Cf/gm_krum while the shaping pole R1 C1 stays where it was. The copy is a weak-inversion pmos pair (xza, xzb, pfet_01v8_lvt) with an nmos mirror, and its tail is a count of identical units copied from a local diode, so its current follows iref as the Krummenacher current does. Both transconductances scale as current over nUt, so the zero follows the return over temperature, and both pairs saturate alike on a large hit.
+
+| part | value |
+|---|---|
+| tail, nominal select | 2.5 units, 47 nA a unit at tt (38 nA slow_cold, 58 nA fast_hot) |
+| tail legs | 2 units with xc1, half a unit with xc1s (off with peak_short), 0.6 unit with xc1l (on with peak_long) |
+| pair | 4/1 um each, transconductance 1.16 uS at tt |
+| C1, C1s, C1l | 2.54, 0.56, 0.74 pF, 12% below the design without the pole-zero |
+
+The Krummenacher return is a first-order return of 5.2 us behind a delay of about 1.6 us, so a first-order zero cannot cancel it exactly. After a 1,000 e- pulse at tt, 13% of the peak remains at 5 us on the side of the pulse and 1.8% the other way at 10 us. A copy that is slightly too strong was chosen, because the holder below treats a tail on the side of the pulse as part of the pulse.
+
+A pulse still carries the same area, and the copy couples the shaper to the CSA at DC with a gain of gm R2, about 2. The leakage compensation returns the mean signal current as if it were leakage, so the mean of csa_out stays at agnd and, without the holder, the baseline between pulses would sit the rate times the pulse area away from rest.
+
+## Baseline holder
+
+The holder drives the reference of the shaper's first stage (hold, the gate of xm2) from a 0.6 pF capacitor to agnd. A preamplifier (pmos lvt pair, gain about 50) compares shp_out with agnd, and its output drives xbe, whose sink from hold grows exponentially while shp_out sits above agnd and vanishes during a pulse. A constant source xbps, copied from xbe at balance, pulls hold back during pulses, so a pulse of duty d moves the baseline by about d nUt / ((1 - d) A) only. The sink is capped by xbl on the baseline side.
+
+| figure (schematic, .ac with the loop broken at the gate of xm2, commit 7226cb8 shaper) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| crossover | 8.8 kHz | 7.4 kHz | 9.6 kHz |
+| phase margin | 96 deg | 97 deg | 97 deg |
+| gain margin, at 150 to 175 kHz | 12.1 dB | 12.0 dB | 11.7 dB |
+| source current of hold at balance | 65 pA | | |
+
+The preamplifier's offset (about 2 mV sigma from the pair's area) moves shp_out at rest, and the calibration trims it with the discriminator's own offset. The benches are noiseless. With the shaper's noise at the holder's input, the sink's exponential will act on the noise peaks above the baseline, which lowers the resting baseline by a fraction of the noise; this is static at a given leakage and is trimmed, but it has not been simulated.
+
+## Benches
+
+Both are command benches (subpix/rate_bench.py) on the whole channel at a fixed trim code of 10000, with cal and settle low and the peaking select that the production test of the same die picks. A first transient measures the injection capacitor, a second one the gain of one 1,000 e- pulse, and vth is set 500 e- toward the pulse from that gain. Each case then runs from the operating point, with its staircase of 1,000 e- steps (20 ns edges) through the common injection capacitor. Every rising edge of disc_out counts.
+
+| case | train | judged |
+|---|---|---|
+| rest_100k | 100 Poisson pulses at 100 kcps from rest (seed 1) | every edge over the 100 pulses |
+| steady_100k | 1 ms of the same beam, then 100 pulses (seed 2) | edges and baseline over the 100 pulses |
+| steady_50k, steady_200k | as steady_100k with 50 and 200 pulses (seeds 3, 4) | reported |
+| hit_3000, hit_30000 | one hit at 20 us, then 1,000 e- pulses 10 us apart, five runs offset by 2 us | delay of the first pulse from which every later pulse counts |
+
+The baseline is the mean of shp_out over the 300 ns before each judged pulse that follows 10 us without one, less its mean over the 10 us before the beam, divided by the gain. A positive baseline lies away from the threshold. A pulse of the recovery bench counts if disc_out rises within 4 us of it, and a hit after which the last pulse does not count fails the bench.
+
+## Results
+
+Schematic CSA, shaper and bias with the extracted discriminator and DAC.
+
+| row (limit) | before, ad14466, tt | 7226cb8, tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| counted, beam switched on (at least 70%) | 20% (csa_out railed) | 74% | | |
+| counted, steady 100 kcps (at least 70%) | 0% (csa_out railed) | 72% | | |
+| baseline, steady 100 kcps (within 50 e-) | no figure, railed | +12.5 e- | | |
+| counted / baseline, steady 50 kcps (reported) | 92% / +106 e- | | | |
+| counted / baseline, steady 200 kcps (reported) | 0%, railed | | | |
+| counting again after 3,000 e- (at most 10 us) | 4 us | 6 us | | |
+| counting again after 30,000 e- (at most 100 us) | not within 200 us | 80 us | | |
