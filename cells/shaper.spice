@@ -12,13 +12,15 @@ xc1l r1end c1l sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ 0.74 pF, joined by pea
 * weak-inversion pairs fed from iref, so the zero follows the return over temperature and the
 * two saturate alike on large hits. The tail legs follow the peaking select like C1.
 xzn z_ref nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 145 nA at tt, same l as xnd
-xzr1 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of six tail units, so the tail copies it by count
+xzr1 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of eight tail units, so the tail copies it by count
 xzr2 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
 xzr3 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
 xzr4 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
 xzr5 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
 xzr6 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
-xzt1 z_tail z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail unit, 24 nA at tt
+xzr7 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
+xzr8 z_ref z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode unit
+xzt1 z_tail z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail unit, 18 nA at tt
 xzt2 z_tail z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail unit, two for xc1
 xzts1 z_ts1 z_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half unit in two, for xc1s
 xzts2 z_ts z_ref z_ts1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half unit in two
