@@ -12,3 +12,7 @@ A pole-zero cancels the return in the shaper. A kit resistor across C1 could not
 The Krummenacher return is not a single pole: a fit of csa_out after one pulse gives a first-order return of 5.2 us behind a delay of 1.6 us, because the pair runs at picoamps. A first-order zero therefore leaves 13% of the peak at 5 us in the direction of the pulse at tt. A low-pass of 1 to 2 us in front of the copy's input was tried and left a longer tail, so it was not kept.
 
 C1 and its select capacitors are 12% smaller than before, so that the peaking time and the gain stay close to the design without the pole-zero (pulse bench on 7226cb8: 1.159 / 1.099 us fine / coarse at tt, 95 uV/e- fine).
+
+The copy's current is set by a count of units and does not follow a change of the Krummenacher current in the design. When that current went from 134 pA to 83 pA (merge d19d451, return 5.3 us at tt), the same copy left 26% of the peak at 5 us, and its diode went from four units to six (38e2f93).
+
+With six units the copy was tuned to cancel the delayed return on small pulses, which made it about 1.5 times stronger than the Krummenacher pair once both saturate. After a 30,000 e- hit its saturated current held shp_out 500 to 1,000 e- toward the threshold while csa_out slewed back, and the recovery bench on 38e2f93 counted again only 114 us after the hit at tt and slow_cold (84 us at fast_hot, limit 100 us). With eight units (7d1d7ba) the copy matches the pair's saturated return more closely at the price of a small undershoot (2.6% of the peak 8 to 10 us after a 1,000 e- pulse at tt).
