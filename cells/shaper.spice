@@ -97,7 +97,7 @@ xbd bh_d bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=
 xbm bh_out bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror load
 
 xbe hold bh_out bh_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 65 pA at balance at tt, a copy of the load at a thousandth of its current
-xbl bh_s bh_d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ caps the sink on the baseline side near 20 nA at tt
+xbl bh_s bh_d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ caps the sink on the baseline side near 3 nA at tt
 xbr bh_p bh_d bh_rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of xbe at balance
 xbrl bh_rs bh_d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xbl
 xbpd bh_p bh_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the copy

@@ -1,6 +1,6 @@
 # Count rate and recovery
 
-The CSA returns each pulse through its Krummenacher pair in about 3.3 us (fine range, tt). Two additions to the shaper keep the channel counting at a steady flux: a pole-zero that cancels the CSA's return, and a slow one-sided holder that keeps the baseline of shp_out at agnd. Both sit in cells/shaper.spice and leave its ports unchanged.
+The CSA returns each pulse through its Krummenacher pair (Ikrum 83 pA in the fine range) in about 5.3 us at tt. Two additions to the shaper keep the channel counting at a steady flux: a pole-zero that cancels the CSA's return, and a slow one-sided holder that keeps the baseline of shp_out at agnd. Both sit in cells/shaper.spice and leave its ports unchanged.
 
 ## Pole-zero
 
@@ -8,12 +8,12 @@ A copy of the Krummenacher pair, scaled by C1/Cf, compares r1end with agnd and s
 
 | part | value |
 |---|---|
-| tail, nominal select | 2.5 units, 47 nA a unit at tt (38 nA slow_cold, 58 nA fast_hot) |
+| tail, nominal select | 2.5 units copied from a diode of six, 24 nA a unit at tt (19.5 nA slow_cold, 29 nA fast_hot) |
 | tail legs | 2 units with xc1, half a unit with xc1s (off with peak_short), 0.6 unit with xc1l (on with peak_long) |
-| pair | 4/1 um each, transconductance 1.16 uS at tt |
+| pair | 4/1 um each, transconductance 0.63 uS at tt (0.56 slow_cold, 0.71 fast_hot) |
 | C1, C1s, C1l | 2.54, 0.56, 0.74 pF, 12% below the design without the pole-zero |
 
-The Krummenacher return is a first-order return of 5.2 us behind a delay of about 1.6 us, so a first-order zero cannot cancel it exactly. After a 1,000 e- pulse at tt, 13% of the peak remains at 5 us on the side of the pulse and 1.8% the other way at 10 us. A copy that is slightly too strong was chosen, because the holder below treats a tail on the side of the pulse as part of the pulse.
+A fit of csa_out after one pulse gives a first-order return of 7.6 us behind a delay of 2.3 us at tt (8.2 and 2.4 us at slow_cold, 6.3 and 2.3 us at fast_hot), because the pair runs at picoamps, so a first-order zero cannot cancel it exactly. After a 1,000 e- pulse, 15% of the peak remains at 5 us on the side of the pulse and 1.8% the other way at 15 us at tt (19% and 1.7% at slow_cold, 10% and 2.1% at fast_hot). A copy that is slightly too strong was chosen, because the holder below treats a tail on the side of the pulse as part of the pulse.
 
 A pulse still carries the same area, and the copy couples the shaper to the CSA at DC with a gain of gm R2, about 2. The leakage compensation returns the mean signal current as if it were leakage, so the mean of csa_out stays at agnd and, without the holder, the baseline between pulses would sit the rate times the pulse area away from rest.
 
