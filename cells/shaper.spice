@@ -102,6 +102,6 @@ xbr bh_p bh_d bh_rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.
 xbrl bh_rs bh_d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xbl
 xbpd bh_p bh_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the copy
 xbps hold bh_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source of hold, the pull during pulses
-xchold hold agnd sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ 0.6 pF, loop crossover near 10 kHz
+xchold hold agnd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF; at 0.6 pF the loop put the preamplifier noise into the shaping band, ENC 70.9 e- at fast_hot
 
 .ends shaper

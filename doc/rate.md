@@ -8,37 +8,36 @@ A copy of the Krummenacher pair, scaled by C1/Cf, compares r1end with agnd and s
 
 | part | value |
 |---|---|
-| tail, nominal select | 2.5 units copied from a diode of six, 24 nA a unit at tt (19.5 nA slow_cold, 29 nA fast_hot) |
+| tail, nominal select | 2.5 units copied from a diode of eight, 18 nA a unit at tt (14.8 nA slow_cold, 21.9 nA fast_hot) |
 | tail legs | 2 units with xc1, half a unit with xc1s (off with peak_short), 0.6 unit with xc1l (on with peak_long) |
-| pair | 4/1 um each, transconductance 0.63 uS at tt (0.56 slow_cold, 0.71 fast_hot) |
+| pair | 4/1 um each, transconductance 0.49 uS at tt (0.44 slow_cold, 0.55 fast_hot) |
 | C1, C1s, C1l | 2.54, 0.56, 0.74 pF, 12% below the design without the pole-zero |
 
-A fit of csa_out after one pulse gives a first-order return of 7.6 us behind a delay of 2.3 us at tt (8.2 and 2.4 us at slow_cold, 6.3 and 2.3 us at fast_hot), because the pair runs at picoamps, so a first-order zero cannot cancel it exactly. After a 1,000 e- pulse, 15% of the peak remains at 5 us on the side of the pulse and 1.8% the other way at 15 us at tt (19% and 1.7% at slow_cold, 10% and 2.1% at fast_hot). A copy that is slightly too strong was chosen, because the holder below treats a tail on the side of the pulse as part of the pulse.
+A fit of csa_out after one pulse gives a first-order return of 7.6 us behind a delay of 2.3 us at tt (8.2 and 2.4 us at slow_cold, 6.3 and 2.3 us at fast_hot), because the pair runs at picoamps, so a first-order zero cannot cancel it exactly. The copy's strength is a compromise between small and large pulses. A stronger copy cancels more of the delayed return of a 1,000 e- pulse, but once both pairs saturate it outweighs the CSA's return and holds shp_out toward the threshold while csa_out slews back from a large hit. With eight diode units, 8% of the peak of a 1,000 e- pulse remains 5 us after it on the side of the pulse and 2.6% the other way 8 to 10 us after it at tt.
 
 A pulse still carries the same area, and the copy couples the shaper to the CSA at DC with a gain of gm R2, about 2. The leakage compensation returns the mean signal current as if it were leakage, so the mean of csa_out stays at agnd and, without the holder, the baseline between pulses would sit the rate times the pulse area away from rest.
 
 ## Baseline holder
 
-The holder drives the reference of the shaper's first stage (hold, the gate of xm2) from a 0.6 pF capacitor to agnd. A preamplifier (pmos lvt pair, gain about 50) compares shp_out with agnd, and its output drives xbe, whose sink from hold grows exponentially while shp_out sits above agnd and vanishes during a pulse. A constant source xbps, copied from xbe at balance, pulls hold back during pulses, so a pulse of duty d moves the baseline by about d nUt / ((1 - d) A) only. The sink is capped by xbl on the baseline side.
+The holder drives the reference of the shaper's first stage (hold, the gate of xm2) from a 0.6 pF capacitor to agnd. A preamplifier (pmos lvt pair, gain about 50) compares shp_out with agnd, and its output drives xbe, whose sink from hold grows exponentially while shp_out sits above agnd and vanishes during a pulse. A constant source xbps, copied from xbe at balance (70 pA at tt), pulls hold back during pulses, so a pulse of duty d moves the baseline by about d nUt / ((1 - d) A) only. The sink is capped by xbl near 3 nA at tt, enough to bring shp_out back within a few microseconds when csa_out undershoots after a large hit.
 
-| figure (schematic, .ac with the loop broken at the gate of xm2, commit 7226cb8 shaper) | tt | slow_cold | fast_hot |
+| figure (schematic, .ac of the whole channel with the loop broken at the gate of xm2, 3040cdb) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| crossover | 8.8 kHz | 7.4 kHz | 9.6 kHz |
-| phase margin | 96 deg | 97 deg | 97 deg |
-| gain margin, at 150 to 175 kHz | 12.1 dB | 12.0 dB | 11.7 dB |
-| source current of hold at balance | 65 pA | | |
+| crossover | 10.5 kHz | 8.7 kHz | 12.3 kHz |
+| phase margin | 100 deg | 101 deg | 97 deg |
+| gain margin, at 167 to 190 kHz | 10.0 dB | 10.2 dB | 10.5 dB |
 
-The preamplifier's offset (about 2 mV sigma from the pair's area) moves shp_out at rest, and the calibration trims it with the discriminator's own offset. The benches are noiseless. With the shaper's noise at the holder's input, the sink's exponential will act on the noise peaks above the baseline, which lowers the resting baseline by a fraction of the noise; this is static at a given leakage and is trimmed, but it has not been simulated.
+The preamplifier's offset (about 2 mV sigma, an estimate from the area of its pair, not simulated) moves shp_out at rest, and the calibration trims it with the discriminator's own offset. The benches are noiseless. With the shaper's noise at the holder's input, the sink's exponential will act on the noise peaks above the baseline, which lowers the resting baseline by a fraction of the noise; this is static at a given leakage and is trimmed, but it has not been simulated.
 
 ## Benches
 
-Both are command benches (subpix/rate_bench.py) on the whole channel at a fixed trim code of 10000, with cal and settle low and the peaking select that the production test of the same die picks. A first transient measures the injection capacitor, a second one the gain of one 1,000 e- pulse, and vth is set 500 e- toward the pulse from that gain. Each case then runs from the operating point, with its staircase of 1,000 e- steps (20 ns edges) through the common injection capacitor. Every rising edge of disc_out counts.
+The benches rate, rate_sweep and recovery are command benches (subpix/rate_bench.py) on the whole channel at a fixed trim code of 10000, with cal and settle low and the peaking select that the production test of the same die picks. A first transient measures the injection capacitor, a second one the gain of one 1,000 e- pulse, and vth is set 500 e- toward the pulse from that gain. Each case then runs from the operating point, with its staircase of 1,000 e- steps (20 ns edges) through the common injection capacitor. Every rising edge of disc_out counts.
 
 | case | train | judged |
 |---|---|---|
 | rest_100k | 100 Poisson pulses at 100 kcps from rest (seed 1) | every edge over the 100 pulses |
 | steady_100k | 1 ms of the same beam, then 100 pulses (seed 2) | edges and baseline over the 100 pulses |
-| steady_50k, steady_200k | as steady_100k with 50 and 200 pulses (seeds 3, 4) | reported |
+| steady_50k, steady_200k (bench rate_sweep, tt only) | as steady_100k with 50 and 200 pulses (seeds 3, 4) | reported |
 | hit_3000, hit_30000 | one hit at 20 us, then 1,000 e- pulses 10 us apart, five runs offset by 2 us | delay of the first pulse from which every later pulse counts |
 
 The baseline is the mean of shp_out over the 300 ns before each judged pulse that follows 10 us without one, less its mean over the 10 us before the beam, divided by the gain. A positive baseline lies away from the threshold. A pulse of the recovery bench counts if disc_out rises within 4 us of it, and a hit after which the last pulse does not count fails the bench.
