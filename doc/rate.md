@@ -19,13 +19,15 @@ A pulse still carries the same area, and the copy couples the shaper to the CSA 
 
 ## Baseline holder
 
-The holder drives the reference of the shaper's first stage (hold, the gate of xm2) from a 0.6 pF capacitor to agnd. A preamplifier (pmos lvt pair, gain about 50) compares shp_out with agnd, and its output drives xbe, whose sink from hold grows exponentially while shp_out sits above agnd and vanishes during a pulse. A constant source xbps, copied from xbe at balance (70 pA at tt), pulls hold back during pulses, so a pulse of duty d moves the baseline by about d nUt / ((1 - d) A) only. The sink is capped by xbl near 3 nA at tt, enough to bring shp_out back within a few microseconds when csa_out undershoots after a large hit.
+The holder drives the reference of the shaper's first stage (hold, the gate of xm2) from a 1.5 pF capacitor to agnd. A preamplifier (pmos lvt pair with an nmos lvt mirror) compares shp_out with agnd, and its output drives xbe, whose sink from hold grows exponentially while shp_out sits above agnd and vanishes during a pulse. A constant source xbps, copied from xbe at balance (70 pA at tt), pulls hold back during pulses, so a pulse of duty d moves the baseline by about d nUt / ((1 - d) A) only, A being the gain of the preamplifier. The sink is capped by xbl near 3 nA at tt, which slews hold at 2 mV/us when csa_out undershoots after a large hit.
 
-| figure (schematic, .ac of the whole channel with the loop broken at the gate of xm2, 3040cdb) | tt | slow_cold | fast_hot |
+| figure (schematic, .ac of the whole channel with the loop broken at the gate of xm2, d4f3f67) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| crossover | 10.5 kHz | 8.7 kHz | 12.3 kHz |
-| phase margin | 100 deg | 101 deg | 97 deg |
-| gain margin, at 167 to 190 kHz | 10.0 dB | 10.2 dB | 10.5 dB |
+| crossover | 3.9 kHz | 3.3 kHz | 4.7 kHz |
+| phase margin | 94 deg | 95 deg | 93 deg |
+| gain margin, at 167 to 190 kHz | 17.9 dB | 18.1 dB | 18.5 dB |
+
+The capacitor is as large as it is for noise. With 0.6 pF the loop still had a gain of about 0.3 in the shaping band and raised the ENC at fast_hot to 70.9 e- (doc/failures/shaper-holder-noise.md).
 
 The preamplifier's offset (about 2 mV sigma, an estimate from the area of its pair, not simulated) moves shp_out at rest, and the calibration trims it with the discriminator's own offset. The benches are noiseless. With the shaper's noise at the holder's input, the sink's exponential will act on the noise peaks above the baseline, which lowers the resting baseline by a fraction of the noise; this is static at a given leakage and is trimmed, but it has not been simulated.
 
@@ -44,14 +46,19 @@ The baseline is the mean of shp_out over the 300 ns before each judged pulse tha
 
 ## Results
 
-Schematic CSA, shaper and bias with the extracted discriminator and DAC.
+Schematic CSA, shaper and bias with the extracted discriminator and DAC. The design figures are from signoff sim of each bench on d4f3f67. The figures before the change are from ad14466 at tt (CSA with Ikrum/2 of 3.5 pA, shaper without pole-zero or holder); the 50 and 200 kcps figures of ad14466 come from one deck that ran all four trains.
 
-| row (limit) | before, ad14466, tt | 7226cb8, tt | slow_cold | fast_hot |
+| row (limit) | before, ad14466, tt | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| counted, beam switched on (at least 70%) | 20% (csa_out railed) | 74% | | |
-| counted, steady 100 kcps (at least 70%) | 0% (csa_out railed) | 72% | | |
-| baseline, steady 100 kcps (within 50 e-) | no figure, railed | +12.5 e- | | |
-| counted / baseline, steady 50 kcps (reported) | 92% / +106 e- | | | |
-| counted / baseline, steady 200 kcps (reported) | 0%, railed | | | |
-| counting again after 3,000 e- (at most 10 us) | 4 us | 6 us | | |
-| counting again after 30,000 e- (at most 100 us) | not within 200 us | 80 us | | |
+| counted, beam switched on (at least 70%) | 20% (csa_out railed) | 75% | 76% | 75% |
+| counted, steady 100 kcps (at least 70%) | 0% (csa_out railed) | 72% | 72% | 72% |
+| baseline, steady 100 kcps (within 50 e-) | no figure, railed | -6.1 e- | -15.2 e- | -15.6 e- |
+| counted / baseline, steady 50 kcps (reported) | 92% / +106 e- | SWEEP_50 | | |
+| counted / baseline, steady 200 kcps (reported) | 0%, railed | SWEEP_200 | | |
+| counting again after 3,000 e- (at most 10 us) | 4 us | 6 us | 6 us | 6 us |
+| counting again after 30,000 e- (at most 100 us) | not within 200 us | 50 us | 68 us | 22 us |
+| csa_out swing from rest, beam switched on (printed) | 629 mV | 119 mV | 96 mV | 145 mV |
+
+CPU time of one corner (signoff sim, one thread): rate 300 to 314 s (fast_hot 310 s), recovery 212 to 234 s, rate_sweep SWEEP_CPU s at tt. The rows of rate and recovery stand at every corner.
+
+The other rows that the shaper touches were run on the same commit: peaking fine / coarse 1.112 / 1.053 us (tt, no select), 1.070 / 1.007 us (slow_cold, peak_short), 1.144 / 1.081 us (fast_hot, peak_long); ENC 63.6, 59.1 and 67.0 e- at tt, slow_cold and fast_hot. On the same commit at tt, pm_shaper is 86.7 deg, the fine INL 0.18% FS, and the channel bench counts 5 of 5 and 0 of 5 with 54.0 uW. The loop and linearity rows at slow_cold and fast_hot ran on 3040cdb, whose circuit differs only in the holder's capacitor (0.6 pF): pm_shaper 96.1 and 82.4 deg, INL fine 0.15 and 0.47% FS.
