@@ -53,12 +53,14 @@ Schematic CSA, shaper and bias with the extracted discriminator and DAC. The des
 | counted, beam switched on (at least 70%) | 20% (csa_out railed) | 75% | 76% | 75% |
 | counted, steady 100 kcps (at least 70%) | 0% (csa_out railed) | 72% | 72% | 72% |
 | baseline, steady 100 kcps (within 50 e-) | no figure, railed | -6.1 e- | -15.2 e- | -15.6 e- |
-| counted / baseline, steady 50 kcps (reported) | 92% / +106 e- | SWEEP_50 | | |
-| counted / baseline, steady 200 kcps (reported) | 0%, railed | SWEEP_200 | | |
+| counted / baseline, steady 50 kcps (reported) | 92% / +106 e- | 84% / -1.4 e- | | |
+| counted / baseline, steady 200 kcps (reported) | 0%, railed | 57.5% / -18.3 e- | | |
 | counting again after 3,000 e- (at most 10 us) | 4 us | 6 us | 6 us | 6 us |
 | counting again after 30,000 e- (at most 100 us) | not within 200 us | 50 us | 68 us | 22 us |
 | csa_out swing from rest, beam switched on (printed) | 629 mV | 119 mV | 96 mV | 145 mV |
 
-CPU time of one corner (signoff sim, one thread): rate 300 to 314 s (fast_hot 310 s), recovery 212 to 234 s, rate_sweep SWEEP_CPU s at tt. The rows of rate and recovery stand at every corner.
+CPU time of one corner (signoff sim, one thread): rate 300 to 314 s (fast_hot 310 s), recovery 212 to 234 s, rate_sweep 433 s at tt. The rows of rate and recovery stand at every corner.
 
 The other rows that the shaper touches were run on the same commit: peaking fine / coarse 1.112 / 1.053 us (tt, no select), 1.070 / 1.007 us (slow_cold, peak_short), 1.144 / 1.081 us (fast_hot, peak_long); ENC 63.6, 59.1 and 67.0 e- at tt, slow_cold and fast_hot. On the same commit at tt, pm_shaper is 86.7 deg, the fine INL 0.18% FS, and the channel bench counts 5 of 5 and 0 of 5 with 54.0 uW. The loop and linearity rows at slow_cold and fast_hot ran on 3040cdb, whose circuit differs only in the holder's capacitor (0.6 pF): pm_shaper 96.1 and 82.4 deg, INL fine 0.15 and 0.47% FS.
+
+After the merge of the CSA's follower sink and bias lines (d17108d), the same benches gave at tt: counted 75% and 72%, baseline -6.5 e-, counting again 6 us and 50 us after the hits, peaking 1.105 / 1.049 us, and ENC 66.2 e- at fast_hot. The other corners were not run again on that commit.
