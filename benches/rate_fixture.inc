@@ -1,6 +1,7 @@
 * supplies and references
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
+vvssd vssd 0 0
 vagnd agnd_src 0 0.6
 ragnd agnd_src agnd 1k
 vvth vth_src 0 0.56
@@ -39,4 +40,4 @@ vgain gain_unit 0 pwl(0 0 {t_gain} 0 {t_gain+20n} -1)
 egain inj_src train_in gain_unit 0 0
 .include injection.inc
 
-xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 channel
+xch in agnd vth iref coarse cal settle peak_long peak_short trim4 trim3 trim2 trim1 trim0 disc_out vdd vddd 0 vssd channel
