@@ -1,6 +1,7 @@
 * Picoamp nodes: ngspice's default gmin of 1e-12 S across every junction is about 1 pA,
 * the size of the Krummenacher currents, so every bench that includes this file runs at 1e-15.
-.option gmin=1e-15
+* There some operating points need more than the default 100 iterations of a gmin step.
+.option gmin=1e-15 itl1=1000
 
 * injection capacitor of every bench, about 10 fF at tt, driven from inj_src through 50 Ohm
 rinj inj_src inj_c 50

@@ -16,9 +16,10 @@ xcl out vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.18 pF, sets the coarse-ra
 xcff fb out sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5 fF fine
 xcfc plate out sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 fF coarse
 
-* range switches; the coarse plate is shorted to out in the fine range so that it carries no charge
+* Range switches; the coarse plate is shorted to out in the fine range so that it carries no charge.
+* fb sits at agnd, where an nmos alone conducts with a volt of gate drive, so the input has no pmos
+* beside it: a pmos well on fb couples whichever supply it sits on into the input.
 xrn plate range fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, small charge on fb
-xrp plate range_b fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 xhn plate range_b out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold switch
 xhp plate range out vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold switch
 
