@@ -1,16 +1,18 @@
 # Subpix
 
-Subpix is one photon-counting pixel channel for an industrial X-ray imager, designed at transistor level on SKY130 (sky130A, 1.8 V, 1.62 to 1.98 V, -40 to 85 C). A charge-sensitive amplifier with a switched feedback capacitor (3,000 e- fine and 30,000 e- coarse ranges) and Krummenacher leakage feedback drives a CR-RC shaper with a 1 us peaking time, followed by a two-stage discriminator whose offset is trimmed at start-up by a 5-bit current DAC. A SystemVerilog sequencer runs the trim by successive approximation with majority reads and is co-simulated with the transistors in ngspice through d_cosim. After power-up its settle output puts the front end into a fast start, so that the CSA follows its leakage before the first trim decision.
+Subpix is one photon-counting pixel channel for an industrial X-ray imager, designed at transistor level on SKY130 (sky130A, 1.8 V, 1.62 to 1.98 V, -40 to 85 C). A charge-sensitive amplifier with a switched feedback capacitor (3,000 e- fine and 30,000 e- coarse ranges) and Krummenacher leakage feedback drives a CR-RC shaper with a 1 us peaking time, followed by a two-stage discriminator whose offset is trimmed at start-up by a 5-bit current DAC. The CSA returns each pulse in about 5 us (Ikrum/2 of 42 pA fine and 420 pA coarse), a pole-zero copy of the Krummenacher pair in the shaper cancels that return, and a slow one-sided holder keeps the shaper's baseline at agnd, so that the threshold holds at a flux of 100 kcps. Switch drivers, DAC bit drivers and the output inverter return to their own vssd, so vss carries the analog only. A SystemVerilog sequencer runs the trim by successive approximation with majority reads and is co-simulated with the transistors in ngspice through d_cosim. After power-up its settle output puts the front end into a fast start, so that the CSA follows its leakage before the first trim decision.
 
 ```
- detector        +---------+ csa_out  +--------+ shp_out +---------------+ disc_out
- 100 fF, leakage-| CSA     |--------->| CR-RC  |-------->| discriminator |--------> sequencer
- Cinj 10 fF MIM--| Cf fine |  (NMOS   | shaper |  vth -->| stage 1 | 2   |
-                 | Cf coarse, follower)| peak   |         |  ^ trim DAC   |
-                 | Krummenacher, fast  | select |         +--|------------+
-                 | start   |           +--------+            | trim[4:0], cal
-                 +---------+                                 |
+ detector        +---------+ csa_out  +-------------+ shp_out +---------------+ disc_out
+ 100 fF, leakage-| CSA     |--------->| CR-RC       |-------->| discriminator |--------> sequencer
+ Cinj 10 fF MIM--| Cf fine |  (NMOS   | shaper      |  vth -->| stage 1 | 2   |
+                 | Cf coarse, follower)| pole-zero,  |         |  ^ trim DAC   |
+                 | Krummenacher, fast  | baseline    |         +--|------------+
+                 | start   |           | holder,     |            | trim[4:0], cal
+                 +---------+           | peak select |            |
+                                       +-------------+            |
    iref -> bias mirrors -> every block    settle <---------- subpix_seq (SystemVerilog, d_cosim, 2 MHz)
+   supplies: vdd and vss analog, vddd and vssd for every driver and inverter
 ```
 
 ## Results

@@ -19,9 +19,9 @@ Each block is one subcircuit in cells/, and cells/channel.spice wires them with 
 
 | block | cell | function |
 |---|---|---|
-| bias | bias.spice | iref into a diode, mirrored to every block. Cascode voltages come from diode stacks and the Krummenacher current from subthreshold dividers. The CSA gate lines are RC-filtered, and the filters are bypassed while settle is high. |
-| CSA | csa.spice | NMOS-input folded cascode with a 5 fF MIM feedback capacitor, to which the coarse range adds 45 fF through a transmission gate. Krummenacher feedback restores the output and absorbs the detector leakage, and a small capacitor from the fast pair's diode node (an inverted copy of csa_out) to the compensation node damps that loop in proportion to the leakage, with more switched in for the coarse range. An NMOS source follower in its own p-well over a deep n-well buffers csa_out toward the shaper. While settle is high, an auxiliary Krummenacher pair drives the compensation node (fast start). |
-| shaper | shaper.spice | One amplifier with R1 and C1 at its input and R2 parallel C2 in feedback (kit high-po resistors and MIM capacitors), output baseline at agnd. Two static pins switch segments of C1 and C2 for the peaking select. |
+| bias | bias.spice | iref into a diode, mirrored to every block. Cascode voltages come from diode stacks and the Krummenacher current (83 pA at tt) from subthreshold dividers, whose gate lines kdiv2 and kdiv3 also feed the coarse range's extra units in the CSA. The CSA gate lines are RC-filtered, and the filters are bypassed while settle is high. |
+| CSA | csa.spice | Folded cascode with an lvt NMOS input device, whose drain is held by a cascode so that the fold node may follow vdd, and a 5 fF MIM feedback capacitor, to which the coarse range adds 45 fF through an NMOS switch. Krummenacher feedback returns each pulse with Ikrum/2 of 42 pA (fine) or 420 pA (coarse, nine more tail and Ikrum/2 units switched in), so that both ranges return in about 5 us, and absorbs the detector leakage. A 10 fF capacitor from the fast pair's diode node (an inverted copy of csa_out) to the compensation node damps that loop in proportion to the leakage. An NMOS source follower in its own p-well over a deep n-well buffers csa_out toward the shaper. While settle is high, an auxiliary Krummenacher pair drives the compensation node (fast start). |
+| shaper | shaper.spice | One amplifier with R1 and C1 at its input and R2 parallel C2 in feedback (kit high-po resistors and MIM capacitors), output baseline at agnd. Two static pins switch segments of C1 and C2 for the peaking select. A copy of the Krummenacher pair, scaled by C1/Cf, drives the summing node from the C1 node and cancels the CSA's return (pole-zero). A slow one-sided baseline holder moves the first stage's reference from a 1.5 pF capacitor, pulling hard while shp_out sits on the baseline side of agnd and weakly during a pulse, so that the baseline between pulses stays at agnd at a steady flux (doc/rate.md). |
 | discriminator | disc.spice | Transmission gates select agnd (cal = 1) or vth as the threshold. PMOS-input first stage, into whose output node the trim current is summed against a fixed pedestal on the other node, then a second gain stage and an output inverter on vddd. No hysteresis. Drawn and extracted. |
 | trim DAC | trim_dac.spice | 31 separate unit current sources in binary groups (1, 2, 4, 8, 16), each steered to the discriminator or to a dump by its own driver, plus a 16-unit pedestal and a half unit that joins the pedestal side only while cal = 1. Common-centroid units with dummies. Drawn and extracted. |
 | sequencer | rtl/subpix_seq.sv | Two-flop synchronisers on disc_out and start, the settle phase and long count after reset, the short wait after a start pulse and the successive-approximation search. Co-simulated with the transistors in ngspice through d_cosim. |
@@ -55,7 +55,8 @@ The shaper output falls below agnd for a detector pulse. The threshold vth is th
 | disc_out | output | digital on vddd | discriminator output, to the sequencer and the counter |
 | vdd | supply | | analog supply |
 | vddd | supply | | logic interface supply (switch drivers, DAC drivers, output inverter) |
-| vss | supply | | ground |
+| vss | supply | | analog ground, the CSA input's reference, joined to the sensor's return at one point. NMOS bodies in the substrate are on it |
+| vssd | supply | | return of every switch driver, DAC bit driver and the output inverter, and of the pixel logic |
 
 ### Sequencer (rtl/subpix_seq.sv)
 
@@ -179,7 +180,7 @@ ENC is a .noise estimate at the shaper output, referred to the input with the ga
 
 ### Trim and counting
 
-The trim bench ramps vth across agnd and back before and after a one-read calibration started by a start pulse, and averages the two trip points, so that the discriminator delay cancels. The offset before trim is taken with the code at 10000. The channel bench runs a nine-read calibration, sets vth at 500 e- from the gain measured in the same run, measures idle power and counts the pulses. Both are whole-channel transients with the co-simulated sequencer.
+The trim bench finds each trip point before and after a one-read calibration started by a start pulse in two steps: a fast ramp of vth locates it within about a millivolt, and a ramp of 5 mV/us across +-6 mV around it, up and back down, measures it. The two trip points of that ramp are averaged, so that the discriminator delay cancels. The offset before trim is taken with the code at 10000. The channel bench runs a nine-read calibration, sets vth at 500 e- from the gain measured in the same run, measures idle power and counts the pulses. Both are whole-channel transients with the co-simulated sequencer.
 
 <!-- table trim, generated by subpix/datasheet.py from sign-off run of commit af8f042 -->
 | figure | limit | tt | slow_cold | fast_hot | unit | status | bench figure |
@@ -253,7 +254,7 @@ The noise plot shows the output noise density of the .noise runs at 100 pA and 1
 
 ![Threshold offset before and after trim, every sample](plots/trim_spread.png)
 
-The trim bench writes vth and disc_out over both ramps (trim_ramps.dat), which the first plot shows for the typical sample with the largest offset before trim. The dashed lines are the averages of the rising and falling trip points. The second plot gives the offset before trim and the residual after it for every mismatch sample, computed from the same files by the bench's own measurement.
+The trim bench writes vth and disc_out over its ramps (trim_ramps.dat), which the first plot shows for the typical sample with the largest offset before trim. The dashed lines are the averages of the rising and falling trip points. The second plot gives the offset before trim and the residual after it for every mismatch sample, computed from the same files by the bench's own measurement.
 
 ![Start-up from a supply ramp](plots/startup.png)
 
