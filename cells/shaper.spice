@@ -91,14 +91,14 @@ xrz comp shp_out vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, moves th
 * by the constant source xbps. xbl caps the sink, and xbr with xbrl copy the sink at balance
 * into the source, so that the loop rests with shp_out at agnd plus the preamplifier's offset.
 xbt bh_tail ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 nA tail
-xba bh_d shp_out bh_tail bh_tail sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion; its offset and the load's set shp_out at rest, so area for matching
-xbb bh_out agnd bh_tail bh_tail sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xba
-xbd bh_d bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ mirror load in weak inversion, whose mismatch counts at the input one for one, so four times the area; short l keeps the output pole near 4 us
-xbm bh_out bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ mirror load
+xba bh_d shp_out bh_tail bh_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, 2 mV offset sigma
+xbb bh_out agnd bh_tail bh_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xba
+xbd bh_d bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror load; lvt puts xbe near 65 pA, short l keeps the output pole near 1 us
+xbm bh_out bh_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror load
 
-xbe hold bh_out bh_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 65 pA at balance at tt, a copy of the load at a thousandth of its current
+xbe hold bh_out bh_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 65 pA at balance at tt, a copy of the load at a thousandth of its current
 xbl bh_s bh_d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ caps the sink on the baseline side near 3 nA at tt
-xbr bh_p bh_d bh_rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of xbe at balance
+xbr bh_p bh_d bh_rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of xbe at balance
 xbrl bh_rs bh_d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xbl
 xbpd bh_p bh_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the copy
 xbps hold bh_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source of hold, the pull during pulses

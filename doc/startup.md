@@ -92,5 +92,6 @@ All figures are from the schematic CSA, bias and shaper, with the discriminator 
 | `signoff sim signoff/subpix.toml startup --corner C`, commit 340a926 (Ikrum/2 42 pA, Cg 0.6 pF, xcd 10 fF, follower at six units) | tt, slow_cold, fast_hot | 2,814.5, 2,831.3 and 3,000.8 us; last outside 1,718.5, 1,701.8 and 1,532.3 us; shp_out gain 85.85, 68.01 and 109.64 uV/e-, csa_out gain 35.05, 27.80 and 44.73 uV/e-. About 3 min wall a corner |
 | the commands of `make startup-0na` and `make startup-1na` without their build step (`-D startup_leakage=0n`, `1n`), commit 340a926 | tt | 0 nA: met, 449.2 us, last outside 4,083.8 us; csa_out is 0.17 mV (5 e-) from its level at the first decision. 1 nA: met, 2,731.0 us, last outside 1,802.0 us |
 | `signoff sim build/crossings/crossings.toml startup -j 2` (the command of `make crossings CROSSING_BENCHES=startup`, without its build step), commit 340a926 | the six crossings | met at five, 2,489.3 (tt, -40 C, 1.98 V) to 2,995.8 us (tt, 85 C, 1.62 V), 2,792.3 us at ss_cold_low_rc; no figure at ff_hot_high_rc, where d_cosim stopped with a time reversal at 20.05 us as before |
+| `signoff sim signoff/subpix.toml startup --corner C -D startup_leakage=0n` (the command of `make startup-0na` without its build step), commit 5532dc5 (shaper with pole-zero copy and holder, range switch an nmos alone) | tt, slow_cold, fast_hot | met at all three: 451.4, 25.6 and 711.5 us; at slow_cold csa_out was last outside its band at 4,507.5 us, 25.6 us before the first decision at 4,533.1 us |
 
 The crossing without a figure is listed in signoff/pending with these figures. The 0 nA case is met from commit 7f08329 on (448.1 us at tt), and the co-simulation's time reversal at the first clock edge after reset release has shown that a small change anywhere in the front end can decide whether a corner runs through. The bench's time at its slowest corner in CI is given in the README with the CI run.

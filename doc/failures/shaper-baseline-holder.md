@@ -12,4 +12,4 @@ The load is nfet_01v8_lvt (xbe carries 65 pA at balance at tt), the cap is w=2 l
 ## Also met
 With the cap at w=2 l=1 (7d1d7ba), csa_out undershoots by some 35 mV after a 30,000 e- hit, the pole-zero copy turns that into shp_out 400 to 600 e- away from the threshold, and the capped sink took some 20 us to bring it back. The recovery bench then counted again only 106 us after the hit at tt (limit 100 us). With the cap at w=8 l=1 (3040cdb) the same bench gave 50 us at tt, 68 us at slow_cold and 22 us at fast_hot.
 
-The sign-off run of commit 5532dc5 spread the offset before trim to -300.7 e- at tt (sample 1) and -418.6 e- at slow_cold (sample 1), against -68 to 85 e- before the holder, close to the trim range of about +-360 e- at tt. At the operating point of the tt sample the holder was balanced with shp_out 25.3 mV above agnd: the preamplifier's pair (8/1 um) and its mirror load (16/0.5 um), both in weak inversion, where the load's mismatch counts at the input one for one, set shp_out at rest. The pair and the load are now four times wider, and xbe and its copy are 2 um long to keep their current. On the same dies the offset before trim went from -300.7 to -158.9 e- (sample 1) and from -158.5 to -81.5 e- (sample 2), the ENC at fast_hot from 68.5 to 66.3 e-, and the steady 100 kcps rows at tt read 76%, 72% and +4.8 e- (`signoff sim`, schematic).
+The sign-off run of commit 5532dc5 spread the offset before trim to -300.7 e- at tt (sample 1) and -418.6 e- at slow_cold (sample 1), against -68 to 85 e- before the holder, close to the trim range of about +-360 e- at tt. At the operating point of the tt sample the holder was balanced with shp_out 25.3 mV above agnd: the preamplifier's pair (8/1 um) and its mirror load (16/0.5 um), both in weak inversion, set shp_out at rest. Making both four times wider (commit f4ff53f) took sample 1 at tt to -158.9 e- and the ENC at fast_hot to 66.3 e-, but its CI run gave 106 us for recovery_30000 at tt (limit 100 us) and a transient operating point in one trim sample at slow_cold, so it was taken back. The residual rows hold with the narrow preamplifier; the spread of the offset before trim stays open.
