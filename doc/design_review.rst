@@ -5,7 +5,11 @@ The channel plan was reviewed before design work (rows 1 to 8), and the first cu
 simulated from a supply ramp, at the crossings of the specification's ranges and at single
 corners, which found rows 9 to 19. The start-up runs at 0 and 1 nA found rows 20 and 21, the
 model's calibration record row 22, and the redesign of the leakage compensation row 23. Row P1
-is a case found by a second reading of the plan and the specification. Each finding was fixed
+is a case found by a second reading of the plan and the specification. The built channel was
+then measured at flux, on stepped supplies and at the threshold, which found rows 24 to 41;
+rows 24 to 29, 33 and 35 concern the front end and are answered in the design, while rows 30
+to 32, 34 and 36 to 41 concern the discriminator at the threshold, the pixel logic and the drawn
+channel, which are not built yet. Each finding was fixed
 in the plan, or in the design where the plan was silent, except row 22, which the product's
 nine reads answer. No limit of the specification was eased. The last column names the bench,
 test or run that covers the finding in this project; a cover that is not built yet, or a
@@ -207,3 +211,68 @@ figure still missed, is listed in signoff/pending.
        the benches start from the operating point
      - rtl/subpix_seq.sv; the bench build in the Makefile (cosim); the sequencer bench's early
        start pulses at the product count (row sequencer_bench)
+   * - 24
+     - the shaper's baseline moves with the rate (C1 holds the mean of shp_out at agnd): +148,
+       +295 and +459 e- at 50, 100 and 200 kcps, so the effective threshold follows the local flux
+     - serious
+     - a pole-zero copy of the Krummenacher pair in the shaper cancels the CSA's return, and a
+       slow one-sided baseline holder on the first stage's reference keeps the baseline at agnd;
+       a resistor across C1 alone would not hold it, because the leakage compensation returns the
+       mean signal current as if it were leakage
+     - rows rate_counted_beam_on, rate_counted_steady and rate_baseline_steady (rate bench, every
+       corner; sign-off run of 5532dc5: at least 75% and 72% counted, baseline within 17.0 e-); 50 and 200 kcps reported (rate_sweep, tt); doc/rate.md
+   * - 25
+     - the CSA returns at Ikrum/2 of about 3.5 pA: a beam switched on at 100 kcps rails csa_out,
+       and one 30,000 e- hit blinds the fine range for 450 to 500 us
+     - serious
+     - Ikrum/2 of 42 pA fine and 420 pA coarse (nine more tail and Ikrum/2 units switched in by
+       the range), return time constant about 5 us in both ranges; below the 50 pA planned,
+       because the pair and the compensation device set the ENC; damping, fast start and
+       compensation capacitor redone for it
+     - rows recovery_3000 and recovery_30000 (recovery bench, every corner; 6 us and at most 94 us in the same run);
+       startup and the Krummenacher margin rows; make startup-0na, startup-1na (doc/startup.md);
+       doc/failures/frontend-krummenacher-return.md
+   * - 26
+     - the kit's model gives the weak-inversion devices at the input only part of 2qI (xlc 0.68
+       at 100 pA and 0.43 at 1 nA at tt, xkb 0.21 in the design of the time), so the ENC was
+       about 3 e- low at 100 pA and 22 e- at 1 nA
+     - moderate
+     - the noise bench measures each device's share against the detector's 2qI at the same node
+       and adds the missing part through a shot generator beside them; the input device is lvt,
+       the cascode lines quieter, to keep the ENC within 70 e- with the larger Ikrum
+     - rows enc and enc_1na (noise bench, every corner; at most 68.5 e- at 100 pA, 155.6 e- at 1 nA in the same run); figure
+       xlc_model_shot_fraction; doc/failures/bench-noise-model-shot.md
+   * - 27
+     - vss was both the CSA input's reference and the return of every driver: 10 mV on vss moved
+       csa_out by 245 mV, about 770 e- a millivolt
+     - serious
+     - a vssd pin on every block and the channel, the return of every switch driver, DAC bit
+       driver and the output inverter; vss carries the analog only
+     - row supply_step_vssd (supply bench, every corner; at most 7.4 e- in the same run); tests/test_driver_return.py;
+       doc/failures/supply-driver-return.md
+   * - 28
+     - vdd reached the CSA input through pcasc and the fold node: about 38 e- a millivolt
+     - serious
+     - a cascode holds the input device's drain, so the fold node may follow vdd; the range switch
+       on the input is an nmos alone, with no pmos well on the input
+     - row supply_step_vdd (every corner; at most 39.4 e- in the same run); doc/failures/frontend-vdd-fold-node.md
+   * - 29
+     - vddd reached the input through the n-well of the range switch xrp (13.5 e- for 10 mV)
+     - moderate
+     - xrp is removed: the range is static and fb sits at agnd, where the nmos half conducts alone
+     - row supply_step_vddd (every corner; at most 0.8 e- in the same run)
+   * - 33
+     - gmin of 1e-12 S across every junction is about 1 pA on nodes that carry a few pA (csa_out
+       32.7 mV off agnd at slow_cold)
+     - moderate
+     - every bench runs at gmin 1e-15 (benches/injection.inc, and the option lines of the block
+       benches), with 1,000 iterations a gmin step, because one trim sample at slow_cold fell to a
+       transient operating point without them
+     - every bench; doc/failures/frontend-gmin-picoamp.md
+   * - 35
+     - CI took 47 minutes on a clean clone, the 40 trim samples 193 of its 293 CPU-minutes
+     - moderate
+     - the trim bench locates each trip point with a fast ramp and measures it with a ramp of
+       +-6 mV at the old slope, 37 us of transient in place of 108 us; its figures agree with the
+       old deck's on the same dies within 0.025 e-
+     - CI time, the clean-clone CI run of 6b699f5 took 20 min 12 s on 8 cores (it failed on recovery_30000, which the next commit answers)
