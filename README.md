@@ -17,6 +17,25 @@ Subpix is one photon-counting pixel channel for an industrial X-ray imager, desi
 
 ## Results
 
+The front end was reworked for flux and supplies after the table further below was made. A whole `signoff run signoff/subpix.toml` on commit 5532dc5 (16 to 20 minutes on 8 cores) met every row of the specification at every corner, and the rows below; its one failure was a pending row left after the vdd step was met, since removed. The design of the final commit is that of 5532dc5. CSA, bias and shaper are schematic; discriminator and DAC extracted.
+
+| row (limit) | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| ENC, fine, 100 pA, with the full shot noise of xlc and xkb (at most 70 e- rms) | 67.1 | 65.1 | 68.5 | noise, .noise estimate |
+| ENC at 1 nA (reported) | 155.6 at worst | | | noise |
+| counted, beam switched on / steady at 100 kcps (at least 70%) | 75 / 72 | 76 / 72 | 75 / 72 | rate |
+| baseline between pulses, steady 100 kcps (within 50 e-) | -6.5 | -15.7 | -17.0 | rate |
+| counted at 50 / 200 kcps, steady (reported) | 84% / 57.5% | | | rate_sweep |
+| counting again after 3,000 e- / 30,000 e- (at most 10 / 100 us) | 6 / 94 at worst over the corners | | | recovery |
+| 10 mV step on vdd / vddd / vssd at the discriminator input (at most 50 e-) | 39.4 / 0.79 / 7.4 at worst over the corners | | | supply |
+| power after calibration, tt (at most 60 uW) | 55.9 | | | channel |
+| start-up settle margin, 100 pA (at least 0 us) | 2,815.9 at worst over the corners | | | startup |
+| model peak error fine / coarse (at most 5%) | 4.48 / 2.08 at worst | | | model |
+| residual after one-read trim (+-60 e-) | -14.9 to 14.1 over 40 samples | | | trim |
+| offset before trim (reported) | -300.7 (tt) and -418.6 e- (slow_cold) at worst | | | trim; the holder's preamplifier sets it (doc/failures/shaper-baseline-holder.md) |
+
+The older table, from the sign-off run of af8f042:
+
 Figures come from a whole `signoff run signoff/subpix.toml` on commit af8f042 (12 min 45 s on 8 cores; verdict SIGNOFF PASS, the three planted faults of that configuration caught), and from `signoff run` of signoff/disc.toml and signoff/trim_dac.toml on the same design (both SIGNOFF PASS), unless the last column names another run. The CSA, bias and shaper are schematic (transistors with estimated wire loads); the discriminator and trim DAC are drawn by layout/draw.py and simulated as extracted (capacitance only) netlists in every bench. The model rows compare the Verilog-A model with those transistors. doc/datasheet.md gives every figure with its source, generated from the same run.
 
 | row (limit) | tt | slow_cold | fast_hot | bench |
