@@ -59,12 +59,13 @@ def run_bench(bench, folder, header, netlist):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m subpix.channel_bench", description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def command_main(module, description, benches, run_bench, argv=None):
+    """Entry of a command bench that signoff runs: one bench of benches, figures printed as name = value."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
 
-    name = f"subpix.channel_bench {args.bench}"
+    name = f"{module} {args.bench}"
     missing = [variable for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(variable)]
     if missing:
         print(f"{name}: error: {', '.join(missing)} not set; run it through signoff sim", file=sys.stderr)
@@ -81,6 +82,10 @@ def main(argv=None):
     for figure, value in figures.items():
         print(f"{figure} = {show(value)}")
     return 0
+
+
+def main(argv=None):
+    return command_main("subpix.channel_bench", __doc__, BENCHES, run_bench, argv)
 
 
 if __name__ == "__main__":

@@ -1,17 +1,16 @@
 """Count-rate and recovery benches: seeded trains of 1,000 e- pulses into the channel at a fixed trim code."""
 
-import argparse
 import dataclasses
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 from . import peaking
+from .channel_bench import command_main
 from .files import MeasureError, read_wrdata
 from .peaking import pin_levels
-from .post import Run, production_test, select_pins, show
+from .post import Run, production_test, select_pins
 from .rate import baselines, count_edges, counted_pulses, level, poisson_arrivals, pwl_text, recovery_delay, staircase
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -269,27 +268,7 @@ def run_bench(bench, folder, header, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m subpix.rate_bench", description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    args = parser.parse_args(argv)
-
-    name = f"subpix.rate_bench {args.bench}"
-    missing = [variable for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(variable)]
-    if missing:
-        print(f"{name}: error: {', '.join(missing)} not set; run it through signoff sim", file=sys.stderr)
-        return 2
-
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    try:
-        figures = run_bench(args.bench, folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-                            pathlib.Path(os.environ["SIGNOFF_NETLIST"]))
-    except MeasureError as error:
-        print(f"{name}: error: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in figures.items():
-        print(f"{figure} = {show(value)}")
-    return 0
+    return command_main("subpix.rate_bench", __doc__, BENCHES, run_bench, argv)
 
 
 if __name__ == "__main__":
