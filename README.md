@@ -27,7 +27,7 @@ The front end was reworked for flux and supplies after the table further below w
 | baseline between pulses, steady 100 kcps (within 50 e-) | -6.5 | -15.7 | -17.0 | rate |
 | counted at 50 / 200 kcps, steady (reported) | 84% / 57.5% | | | rate_sweep |
 | counting again after 3,000 e- / 30,000 e- (at most 10 / 100 us) | 6 / 94 at worst over the corners | | | recovery |
-| 10 mV step on vdd / vddd / vssd at the discriminator input (at most 50 e-) | 39.4 / 0.79 / 7.4 at worst over the corners | | | supply |
+| 10 mV step in 100 ns on vdd / vddd / vssd at the discriminator input (at most 50 e-) | 39.4 / 0.79 / 7.4 at worst over the corners | | | supply |
 | power after calibration, tt (at most 60 uW) | 55.9 | | | channel |
 | start-up settle margin, 100 pA (at least 0 us) | 2,815.9 at worst over the corners | | | startup |
 | model peak error fine / coarse (at most 5%) | 4.48 / 2.08 at worst | | | model |
