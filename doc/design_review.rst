@@ -9,7 +9,7 @@ is a case found by a second reading of the plan and the specification. The built
 then measured at flux, on stepped supplies and at the threshold, which found rows 24 to 41;
 rows 24 to 29, 33 and 35 concern the front end and are answered in the design, while rows 30
 to 32, 34 and 36 to 41 concern the discriminator at the threshold, the pixel logic and the drawn
-channel, which are not built yet. Each finding was fixed
+channel, which are not built yet. Row 42 is a fault of the documents. Each finding was fixed
 in the plan, or in the design where the plan was silent, except row 22, which the product's
 nine reads answer. No limit of the specification was eased. The last column names the bench,
 test or run that covers the finding in this project; a cover that is not built yet, or a
@@ -276,3 +276,8 @@ figure still missed, is listed in signoff/pending.
        +-6 mV at the old slope, 37 us of transient in place of 108 us; its figures agree with the
        old deck's on the same dies within 0.025 e-
      - CI time, the clean-clone CI run of 6b699f5 took 20 min 12 s on 8 cores (it failed on recovery_30000, which the next commit answers)
+   * - 42
+     - supply figures without their 100 ns edge, and result tables of af8f042 after the front end's rework
+     - moderate
+     - the edge is named; tables regenerated from the CI run of b9b78ef
+     - README, doc/datasheet.md

@@ -17,53 +17,40 @@ Subpix is one photon-counting pixel channel for an industrial X-ray imager, desi
 
 ## Results
 
-The front end was reworked for flux and supplies after the table further below was made. A whole `signoff run signoff/subpix.toml` on commit 5532dc5 (16 to 20 minutes on 8 cores) met every row of the specification at every corner, and the rows below; its one failure was a pending row left after the vdd step was met, since removed. The design of the final commit is that of 5532dc5. CSA, bias and shaper are schematic; discriminator and DAC extracted.
+Figures come from the CI run of commit b9b78ef on a clean clone (`bash .ci/run`, 24 min 42 s on 8 cores), in which `signoff run` gave SIGNOFF PASS on signoff/subpix.toml (every row at every corner, the three planted faults caught), signoff/disc.toml, signoff/trim_dac.toml and signoff/crossings.toml. The CSA, bias and shaper are schematic (transistors with estimated wire loads); the discriminator and trim DAC are drawn by layout/draw.py and simulated as extracted (capacitance only) netlists in every bench. The model rows compare the Verilog-A model with those transistors. doc/datasheet.md gives the front-end, trim, start-up, model and logic rows with their sources, generated from the same run.
 
 | row (limit) | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
 | ENC, fine, 100 pA, with the full shot noise of xlc and xkb (at most 70 e- rms) | 67.1 | 65.1 | 68.5 | noise, .noise estimate |
-| ENC at 1 nA (reported) | 155.6 at worst | | | noise |
+| ENC stretch (50 e- rms) | missed, 67.1 | 65.1 | 68.5 | noise |
+| ENC at 1 nA (reported) | 155.6 | 154.4 | 156.1 | noise |
+| nine-read residual from noise (reported) | 27.3 | 26.5 | 27.8 | noise |
+| peaking fine / coarse (0.8 to 1.4 us) | 1.105 / 1.049 | 1.062 / 1.003 | 1.135 / 1.076 | pulse, with the peaking select of the production test (none, short, long) |
+| follower output resistance (at most 10% of R1) | 6.3% | 4.5% | 8.7% | pulse |
+| INL fine / coarse, 10 to 100% of full scale (3% FS) | 0.177 / 0.034 | 0.161 / 0.039 | 0.432 / 0.054 | linearity |
+| phase margin CSA fine / coarse / shaper (at least 55 deg) | 88.7 / 66.9 / 86.9 | 89.2 / 69.0 / 94.2 | 89.2 / 66.4 / 80.5 | loop |
+| leakage compensation margin fine / coarse at 100 pA, fine / coarse at 1 nA (at least 55 deg) | 70.9 / 75.7, 63.9 / 65.8 | 72.2 / 75.9, 64.0 / 65.0 | 68.7 / 74.9, 62.0 / 64.9 | loop, broken at krum_in |
+| power after calibration, tt (at most 60 uW) | 55.9 | 43.0 | 65.2 | channel (only tt is a row) |
+| counts of 1,000 e- and 250 e- pulses (5 of 5, 0 of 5) | 5 / 0 | 5 / 0 | 5 / 0 | channel, nine-read calibration, vth at 500 e- from the gain measured in the same run (89.3, 69.4, 116.2 uV/e-) |
+| residual after one-read trim (+-60 e-) | -14.9 to 8.6 (20 samples) | -10.2 to 14.1 (10 samples) | -9.3 to 6.9 (10 samples) | trim |
+| offset before trim (reported), same samples | -300.7 to 173.0 | -418.6 to 165.4 | -220.4 to 102.6 | trim; the holder's preamplifier sets the spread (doc/failures/shaper-baseline-holder.md) |
 | counted, beam switched on / steady at 100 kcps (at least 70%) | 75 / 72 | 76 / 72 | 75 / 72 | rate |
 | baseline between pulses, steady 100 kcps (within 50 e-) | -6.5 | -15.7 | -17.0 | rate |
-| counted at 50 / 200 kcps, steady (reported) | 84% / 57.5% | | | rate_sweep |
-| counting again after 3,000 e- / 30,000 e- (at most 10 / 100 us) | 6 / 94 at worst over the corners | | | recovery |
-| 10 mV step in 100 ns on vdd / vddd / vssd at the discriminator input (at most 50 e-) | 39.4 / 0.79 / 7.4 at worst over the corners | | | supply |
-| power after calibration, tt (at most 60 uW) | 55.9 | | | channel |
-| start-up settle margin, 100 pA (at least 0 us) | 2,815.9 at worst over the corners | | | startup |
-| model peak error fine / coarse (at most 5%) | 4.48 / 2.08 at worst | | | model |
-| residual after one-read trim (+-60 e-) | -14.9 to 14.1 over 40 samples | | | trim |
-| offset before trim (reported) | -300.7 (tt) and -418.6 e- (slow_cold) at worst | | | trim; the holder's preamplifier sets it (doc/failures/shaper-baseline-holder.md) |
-
-The older table, from the sign-off run of af8f042:
-
-Figures come from a whole `signoff run signoff/subpix.toml` on commit af8f042 (12 min 45 s on 8 cores; verdict SIGNOFF PASS, the three planted faults of that configuration caught), and from `signoff run` of signoff/disc.toml and signoff/trim_dac.toml on the same design (both SIGNOFF PASS), unless the last column names another run. The CSA, bias and shaper are schematic (transistors with estimated wire loads); the discriminator and trim DAC are drawn by layout/draw.py and simulated as extracted (capacitance only) netlists in every bench. The model rows compare the Verilog-A model with those transistors. doc/datasheet.md gives every figure with its source, generated from the same run.
-
-| row (limit) | tt | slow_cold | fast_hot | bench |
-|---|---|---|---|---|
-| ENC, fine, 100 pA (at most 70 e- rms) | 61.5 | 59.8 | 64.4 | noise, .noise estimate |
-| ENC stretch (50 e- rms) | missed, 61.5 | 59.8 | 64.4 | noise |
-| ENC at 1 nA (reported) | 133.1 | 126.9 | 141.0 | noise |
-| nine-read residual from noise (reported) | 25.0 | 24.3 | 26.2 | noise |
-| peaking fine / coarse (0.8 to 1.4 us) | 1.101 / 1.048 | 1.072 / 1.017 | 1.120 / 1.057 | pulse, with the peaking select of the production test (0, short, long) |
-| follower output resistance (at most 10% of R1) | 6.2% | 4.6% | 8.4% | pulse |
-| INL fine / coarse, 10 to 100% of full scale (3% FS) | 0.020 / 0.013 | 0.072 / 0.007 | 0.014 / 0.048 | linearity |
-| phase margin CSA fine / coarse / shaper (at least 55 deg) | 88.1 / 66.1 / 87.8 | 88.2 / 57.2 / 94.4 | 89.3 / 67.2 / 81.3 | loop |
-| leakage compensation margin fine / coarse at 100 pA, fine / coarse at 1 nA (at least 55 deg) | 68.2 / 60.7, 64.8 / 76.1 | 68.3 / 63.7, 68.0 / 80.7 | 69.7 / 61.0, 63.0 / 72.1 | loop, broken at krum_in |
-| power after calibration, tt (at most 60 uW) | 49.97 | 40.59 | 58.52 | channel (only tt is a row) |
-| counts of 1,000 e- and 250 e- pulses (5 of 5, 0 of 5) | 5 / 0 | 5 / 0 | 5 / 0 | channel, nine-read calibration, vth at 500 e- from the measured gain (80.0, 63.7, 102.3 uV/e-) |
-| residual after one-read trim (+-60 e-) | -12.5 to 11.6 (20 samples) | -12.4 to 13.5 (10 samples) | -13.7 to 5.4 (10 samples) | trim |
-| offset before trim (reported), same samples | -109.0 to 115.3 | -129.3 to 70.6 | -90.6 to 37.1 | trim |
-| start-up settle margin, 100 pA (at least 0 us) | 1,024 | 456.5 | 1,051 | startup command bench (doc/startup.md) |
-| model peak error fine / coarse (at most 5%) | 0.16 / 0.09 | 0.54 / 0.02 | 0.17 / 0.25 | model command bench (doc/model.md) |
+| counted and baseline at 50 / 200 kcps, steady (reported) | 84%, -1.5 e- / 57.5%, -19.1 e- | | | rate_sweep |
+| counting again after 3,000 e- / 30,000 e- (at most 10 / 100 us) | 6 / 50 | 6 / 66 | 6 / 94 | recovery |
+| 10 mV step in 100 ns on vdd / vddd / vssd at the discriminator input (at most 50 e-) | 38.6 / 0.73 / 6.6 | 39.4 / 0.79 / 6.7 | 38.8 / 0.62 / 7.4 | supply |
+| start-up settle margin, 100 pA (at least 0 us) | 2,815.9 | 2,824.5 | 2,888.6 | startup command bench (doc/startup.md) |
+| model peak error fine / coarse (at most 5%) | 2.23 / 1.78 | 2.49 / 2.08 | 4.48 / 1.17 | model command bench (doc/model.md) |
 | sequencer bench failures, outputs unknown after reset (0, 0) | 0, 0 | | | sequencer and reset command benches (Icarus) |
 | routed sequencer: violations, setup and hold slack slow / fast (0, at least 0 ns) | 0; 396.4, 0.638 / 398.5, 0.162 | | | flow command bench (sky130hd OpenROAD flow, 2 MHz, 5% derate) |
 | sequencer power, routed (reported) | 6.68 uW | | | flow, OpenSTA estimate, typical Liberty, inputs toggling once in ten cycles |
-| discriminator delay at 1 mV overdrive / gain (at most 200 ns / at least 2000) | 144.9 ns / 3378 | 143.8 ns / 3318 | 155.1 ns / 3431 | signoff/disc.toml, extracted |
-| trim DAC worst DNL (at most 0.5 LSB) | 0.011 | 0.013 | 0.010 | signoff/trim_dac.toml, extracted |
-| start-up at the six crossings, 100 pA | 456.5 to 1,273.5 us at five; no figure at ff_hot_high_rc | | | `make crossings CROSSING_BENCHES=startup JOBS=3` on af8f042 (doc/crossings.md, signoff/pending) |
-| start-up at 0 nA / 1 nA (recorded) | missed, -53.6 us as printed / met, 1,660 us | | | `make startup-0na`, `make startup-1na` at tt (doc/startup.md); 0 nA in signoff/pending |
-| leakage compensation after one pulse, late/early swing at 100 pA, 1 nA, 2 nA (recorded) | 0.035, 0.00006, 0.00004 | 0.028, 0.0004, 0.0009 (4 fF) | 0.012, 0.000001, 0.000009 (4 fF) | `make ring`; below 1 is a decaying ring (doc/failures/frontend-krummenacher-oscillation.md) |
-| one-read and nine-read trim with read noise, pixels outside +-60 e- (recorded) | 20.1%, 1.2% | 20.0%, 1.4% | 19.6%, 1.0% | `make model-calibration`, model, 10,000 pixels, inputs from the CI run of 5c8a51d (doc/model.md) |
+| discriminator delay at 1 mV overdrive / gain (at most 200 ns / at least 2000) | 145.9 ns / 3378 | 144.8 ns / 3318 | 156.2 ns / 3431 | signoff/disc.toml, extracted |
+| trim DAC worst DNL (at most 0.5 LSB) | 0.011 | 0.013 | 0.009 | signoff/trim_dac.toml, extracted |
+| peaking fine / coarse, compensation margin fine at 1 nA, at ff_hot_high_rc and ss_cold_low_rc (0.8 to 1.4 us, at least 55 deg) | 1.282 / 1.231 us, 68.2 deg and 0.954 / 0.873 us, 56.0 deg | | | signoff/crossings.toml |
+
+A 10 mV step on vdd with 10 ns edges, in place of the 100 ns of benches/supply.sp, moves the discriminator input by more than 50 e-, because the faster edge couples a short spike through the shaper. No bench of the sign-off runs that edge.
+
+Records made outside the sign-off run are kept, each with the commit that made it, in doc/startup.md (start-up at 0 and 1 nA and at the six crossings), doc/crossings.md, doc/rate.md and doc/model.md. The ring of the leakage compensation (`make ring`, doc/failures/frontend-krummenacher-oscillation.md) was last recorded on af8f042 and the model's calibration record with read noise (`make model-calibration`) from inputs of 5c8a51d, both before the rework of the front end, and their figures no longer hold for it.
 
 The follower is an NMOS in its own p-well rather than the planned PMOS, because the kit PMOS needs 0.9 to 1.06 V of source-gate voltage and leaves no headroom. Each isolated p-well carries the kit's p-well diode to a deep n-well on vdd. The shaper has a peaking select (peak_long, peak_short) set once a die at production test; the crossings of supply, temperature and passives are in doc/crossings.md, and the start-up in doc/startup.md. Every row or part not yet met or built is listed in signoff/pending, which CI prints.
 
