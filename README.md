@@ -50,7 +50,7 @@ Figures come from the CI run of commit b9b78ef on a clean clone (`bash .ci/run`,
 
 A 10 mV step on vdd with 10 ns edges, in place of the 100 ns of benches/supply.sp, moves the discriminator input by more than 50 e-, because the faster edge couples a short spike through the shaper. No bench of the sign-off runs that edge.
 
-Records made outside the sign-off run are kept, each with the commit that made it, in doc/startup.md (start-up at 0 and 1 nA and at the six crossings), doc/crossings.md, doc/rate.md and doc/model.md. The ring of the leakage compensation (`make ring`, doc/failures/frontend-krummenacher-oscillation.md) was last recorded on af8f042 and the model's calibration record with read noise (`make model-calibration`) from inputs of 5c8a51d, both before the rework of the front end, and their figures no longer hold for it.
+Records made outside the sign-off run are kept, each with the commit that made it, in doc/startup.md (start-up at 0 and 1 nA and at the six crossings), doc/crossings.md, doc/rate.md and doc/model.md. The ring of the leakage compensation (`make ring`, doc/failures/frontend-krummenacher-oscillation.md) was last recorded at tt on af8f042 and the model's calibration record with read noise (`make model-calibration`) from inputs of 5c8a51d, both before the rework of the front end, and their figures no longer hold for it.
 
 The follower is an NMOS in its own p-well rather than the planned PMOS, because the kit PMOS needs 0.9 to 1.06 V of source-gate voltage and leaves no headroom. Each isolated p-well carries the kit's p-well diode to a deep n-well on vdd. The shaper has a peaking select (peak_long, peak_short) set once a die at production test; the crossings of supply, temperature and passives are in doc/crossings.md, and the start-up in doc/startup.md. Every row or part not yet met or built is listed in signoff/pending, which CI prints.
 

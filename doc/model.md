@@ -42,29 +42,29 @@ The bench prints peak_error_fine_pct and peak_error_coarse_pct, the largest diff
 
 ## Results
 
-Runs of `signoff sim signoff/subpix.toml model --corner CORNER --out build/model-work/sim-CORNER` on the CSA with the single-device Krummenacher pair (xka, xkb) and its damping capacitors (xcd, xcd2). Peaks come from the schematic CSA, shaper and bias with the extracted discriminator and trim DAC, and from the model.
+The model bench of the CI run of commit b9b78ef (`bash .ci/run` on a clean clone, build/signoff/subpix/spec/model/), on the reworked front end with the pole-zero copy, the baseline holder and Ikrum/2 of 42 pA. Peaks come from the schematic CSA, shaper and bias with the extracted discriminator and trim DAC, and from the model.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| peak error, fine (%) | 0.150 | 0.535 | 0.162 |
-| peak error, coarse (%) | 0.090 | 0.017 | 0.251 |
-| gain at shp_out, fine (mV per 1,000 e-) | 79.97 | 63.76 | 102.1 |
-| gain at shp_out, coarse (mV per 1,000 e-) | 7.672 | 6.601 | 9.005 |
-| cf_fine (fF) | 4.952 | 6.213 | 3.885 |
-| cf_coarse (fF) | 51.67 | 60.11 | 44.10 |
-| shaper gain, fine and coarse | 6.768, 6.730 | 6.766, 6.736 | 6.813, 6.744 |
-| peaking time, fine (us) | 1.102 | 1.072 | 1.120 |
-| peaking time, coarse (us) | 1.049 | 1.017 | 1.057 |
-| ikrum (pA) | 6.89 | 6.38 | 10.17 |
-| vlin (mV) | 73.8 | 58.9 | 86.5 |
-| return near the baseline, fine (us) | 106 | 115 | 66 |
+| peak error, fine (%) | 2.234 | 2.490 | 4.478 |
+| peak error, coarse (%) | 1.776 | 2.077 | 1.174 |
+| gain at shp_out, fine (mV per 1,000 e-) | 89.81 | 69.98 | 116.4 |
+| gain at shp_out, coarse (mV per 1,000 e-) | 7.964 | 6.729 | 9.481 |
+| cf_fine (fF) | 4.782 | 6.013 | 3.770 |
+| cf_coarse (fF) | 53.90 | 62.43 | 46.20 |
+| shaper gain, fine and coarse | 7.910, 7.338 | 7.691, 7.179 | 8.228, 7.495 |
+| peaking time, fine (us) | 1.101 | 1.059 | 1.129 |
+| peaking time, coarse (us) | 1.055 | 1.012 | 1.077 |
+| ikrum (pA) | 82.8 | 78.8 | 91.8 |
+| vlin (mV) | 76.6 | 61.9 | 89.2 |
+| return near the baseline, fine (us) | 8.85 | 9.44 | 7.33 |
 | peaking select | 0 | -1 (peak_short) | 1 (peak_long) |
 
 With the first cut's stacked pair (two l = 15 um devices a side) the fine range bent: against the 10% charge its gain rose by 3.6% at 46% of full scale and fell by 5.2% at full scale at fast_hot, while the coarse range stayed within 0.4%. The model then missed by 5.93% in the fine range at fast_hot and met the row with 4.2% at tt and 4.1% at slow_cold. A bend in the fine range alone, where Cf is a tenth of the coarse one, points at the feedback side of the CSA, and it is gone with the single-device pair.
 
 ## Planted fault
 
-tests/faults/shaper_sink_width.patch draws the shaper's output sink xno 2.2 um wide for 4.4 um, so it sinks about half of its current. Small pulses are unchanged, so the fit at 10% of full scale is as before, but the top of each range is not: shp_out overshoots positive and then falls to 0.14 V. On a copy of the tree with the patch applied, the model bench at tt gave peak errors of 59.1% (fine) and 57.6% (coarse) against 0.15% and 0.09% without it, so rows model_fine and model_coarse fail. The same copy gave 63.0% and 67.4% at slow_cold and 41.3% and 45.6% at fast_hot, against 0.53% and 0.02%, and 0.16% and 0.25%, without the patch.
+tests/faults/shaper_sink_width.patch draws the shaper's output sink xno 2.2 um wide for 4.4 um, so it sinks about half of its current. Small pulses are unchanged, so the fit at 10% of full scale is as before, but the top of each range is not: shp_out overshoots positive and then falls to 0.14 V. On a copy of the tree of commit af8f042 (before the front end's rework) with the patch applied, the model bench at tt gave peak errors of 59.1% (fine) and 57.6% (coarse) against 0.15% and 0.09% without it, so rows model_fine and model_coarse fail. The same copy gave 63.0% and 67.4% at slow_cold and 41.3% and 45.6% at fast_hot, against 0.53% and 0.02%, and 0.16% and 0.25%, without the patch.
 
 ## Linearity from the model
 
@@ -79,13 +79,13 @@ tests/faults/shaper_sink_width.patch draws the shaper's output sink xno 2.2 um w
 | fast_hot | fine | 0.086 | +0.445 | 0.014 |
 | fast_hot | coarse | 0.007 | +0.033 | 0.045 |
 
-The figures come from the `make model-linearity` run whose three bench runs gave the same peak errors and parameters as the results above. The model bends up by 0.2 to 0.45% in the fine range because the return of a large pulse is a constant current, which takes relatively less from it than the linear return takes from a small one. Its INL, like that of the transistors with the single-device pair, is below 0.1% of full scale, far inside the specification's 3%.
+The figures come from the `make model-linearity` run of commit af8f042, before the front end's rework, whose three bench runs gave peak errors of 0.150, 0.535 and 0.162% (fine) and 0.090, 0.017 and 0.251% (coarse). They no longer hold for the design as it stands. The model bends up by 0.2 to 0.45% in the fine range because the return of a large pulse is a constant current, which takes relatively less from it than the linear return takes from a small one. Its INL, like that of the transistors with the single-device pair, is below 0.1% of full scale, far inside the specification's 3%.
 
 ## Calibration from the model
 
 `make model-calibration` repeats the sequencer's search for 10,000 pixels with seed 1 at each corner. The search runs in numpy (subpix/model.py), not in ngspice, so every figure of this section is a model figure. As rtl/subpix_seq.sv does, the code starts at 10000, each bit from the MSB down is set and read once or nine times with the threshold at agnd, and the bit is dropped on a majority of highs (one of one, five of nine). A read is high when the pixel's offset plus the DAC step of the code, less the half unit that joins during calibration, plus the read's noise lies above zero. A higher code raises the offset by one LSB, as the trim samples show: residual = offset before trim + (code - 16) LSB. Each bit k has 2^k unit sources with their own mismatch. The residual is the offset with the final code and without the half unit, as the channel sees it after done.
 
-The inputs (model/calibration_inputs.toml) were generated by `python3 -m subpix.model_bench calibration-inputs` from the sign-off run folder of the CI run of commit 5c8a51d. That run had the first cut's stacked Krummenacher pair. They come from transistor runs as follows.
+The inputs (model/calibration_inputs.toml) were generated by `python3 -m subpix.model_bench calibration-inputs` from the sign-off run folder of the CI run of commit 5c8a51d. That run had the first cut's stacked Krummenacher pair and predates the rework of the front end, so the figures of this section no longer hold for the design as it stands. They come from transistor runs as follows.
 
 | input | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|
